@@ -1,0 +1,24 @@
+.subckt header VDD VVDD SLEEP CLAMP VSS
+* HEADER SWITCH
+xsw0 VVDD SLEEP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 40 um in all: wide fingers carry less per um at sf_cold
+xsw1 VVDD SLEEP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsw2 VVDD SLEEP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsw3 VVDD SLEEP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsw4 VVDD SLEEP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsw5 VVDD SLEEP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsw6 VVDD SLEEP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsw7 VVDD SLEEP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* VVDD RESERVOIR
+xres VVDD VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF: holds the droop of one wordline and the sense amplifiers near 10%
+
+* SLEEP INVERTER
+xsip SLEEP_N SLEEP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SLEEP at 1.8 V cuts it off
+xsin SLEEP_N SLEEP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* CLAMP = NAND(SLEEP_N, VVDD)
+xcp0 CLAMP SLEEP_N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcp1 CLAMP VVDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so a drooping VVDD still reads high
+xcn0 CLAMP VVDD cmid VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong, threshold on VVDD well under 0.3 V
+xcn1 cmid SLEEP_N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends header

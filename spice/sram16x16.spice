@@ -1,0 +1,62 @@
+.subckt sram16x16 VDD VSS SLEEP CLK WE SE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
+* SUPPLY AND ALWAYS-ON GATES
+xheader VDD vvdd SLEEP clamp VSS header
+
+* CONTROL
+xctrl CLK WE SE wlen wden sae latch vvdd VSS ctrl
+
+* ROWS
+xdecoder A0 A1 A2 A3 latch wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vvdd VSS row_decoder
+xclamp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 clamp VSS wl_clamp
+xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 VDD VSS sram_array
+
+* COLUMNS
+xprecharge0 bl0 blb0 CLK VDD precharge
+xprecharge1 bl1 blb1 CLK VDD precharge
+xprecharge2 bl2 blb2 CLK VDD precharge
+xprecharge3 bl3 blb3 CLK VDD precharge
+xprecharge4 bl4 blb4 CLK VDD precharge
+xprecharge5 bl5 blb5 CLK VDD precharge
+xprecharge6 bl6 blb6 CLK VDD precharge
+xprecharge7 bl7 blb7 CLK VDD precharge
+xprecharge8 bl8 blb8 CLK VDD precharge
+xprecharge9 bl9 blb9 CLK VDD precharge
+xprecharge10 bl10 blb10 CLK VDD precharge
+xprecharge11 bl11 blb11 CLK VDD precharge
+xprecharge12 bl12 blb12 CLK VDD precharge
+xprecharge13 bl13 blb13 CLK VDD precharge
+xprecharge14 bl14 blb14 CLK VDD precharge
+xprecharge15 bl15 blb15 CLK VDD precharge
+xwrite0 bl0 blb0 D0 latch wden CLK VDD vvdd VSS write_driver
+xwrite1 bl1 blb1 D1 latch wden CLK VDD vvdd VSS write_driver
+xwrite2 bl2 blb2 D2 latch wden CLK VDD vvdd VSS write_driver
+xwrite3 bl3 blb3 D3 latch wden CLK VDD vvdd VSS write_driver
+xwrite4 bl4 blb4 D4 latch wden CLK VDD vvdd VSS write_driver
+xwrite5 bl5 blb5 D5 latch wden CLK VDD vvdd VSS write_driver
+xwrite6 bl6 blb6 D6 latch wden CLK VDD vvdd VSS write_driver
+xwrite7 bl7 blb7 D7 latch wden CLK VDD vvdd VSS write_driver
+xwrite8 bl8 blb8 D8 latch wden CLK VDD vvdd VSS write_driver
+xwrite9 bl9 blb9 D9 latch wden CLK VDD vvdd VSS write_driver
+xwrite10 bl10 blb10 D10 latch wden CLK VDD vvdd VSS write_driver
+xwrite11 bl11 blb11 D11 latch wden CLK VDD vvdd VSS write_driver
+xwrite12 bl12 blb12 D12 latch wden CLK VDD vvdd VSS write_driver
+xwrite13 bl13 blb13 D13 latch wden CLK VDD vvdd VSS write_driver
+xwrite14 bl14 blb14 D14 latch wden CLK VDD vvdd VSS write_driver
+xwrite15 bl15 blb15 D15 latch wden CLK VDD vvdd VSS write_driver
+xsense0 bl0 blb0 sae clamp Q0 vvdd VSS sense_amp
+xsense1 bl1 blb1 sae clamp Q1 vvdd VSS sense_amp
+xsense2 bl2 blb2 sae clamp Q2 vvdd VSS sense_amp
+xsense3 bl3 blb3 sae clamp Q3 vvdd VSS sense_amp
+xsense4 bl4 blb4 sae clamp Q4 vvdd VSS sense_amp
+xsense5 bl5 blb5 sae clamp Q5 vvdd VSS sense_amp
+xsense6 bl6 blb6 sae clamp Q6 vvdd VSS sense_amp
+xsense7 bl7 blb7 sae clamp Q7 vvdd VSS sense_amp
+xsense8 bl8 blb8 sae clamp Q8 vvdd VSS sense_amp
+xsense9 bl9 blb9 sae clamp Q9 vvdd VSS sense_amp
+xsense10 bl10 blb10 sae clamp Q10 vvdd VSS sense_amp
+xsense11 bl11 blb11 sae clamp Q11 vvdd VSS sense_amp
+xsense12 bl12 blb12 sae clamp Q12 vvdd VSS sense_amp
+xsense13 bl13 blb13 sae clamp Q13 vvdd VSS sense_amp
+xsense14 bl14 blb14 sae clamp Q14 vvdd VSS sense_amp
+xsense15 bl15 blb15 sae clamp Q15 vvdd VSS sense_amp
+.ends sram16x16

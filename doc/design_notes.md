@@ -1,0 +1,45 @@
+# Design notes
+
+Each note gives what failed, its cause and the fix. The runs named are `signoff sim signoff/sram16x16.toml BENCH --corner CORNER` unless another command is given.
+
+## Kit cells do not switch at 0.45 V
+
+- Failed: a sky130_fd_sc_hd__inv_4 on 0.45 V took 2.5 us to rise into 20 fF at tt and never rose at sf_cold (scratch run of the kit cell alone).
+- Cause: the kit's pull-ups are pfet_01v8_hvt, which carry a few pA per um at 0.45 V (doc/device_currents.md, from `make device-currents`).
+- Fix: the system logic that drives the macro runs on VIO (1.8 V), and every macro input ends on a gate. The benches drive the macro through kit buffers on VIO.
+
+## The header can't be a pfet_01v8 or pfet_01v8_hvt
+
+- Failed: the wake and sleep budgets can't be met together by any width. A pfet_01v8 at L = 0.5 um carries 0.2 pA per um at sf_cold, and an lvt header whose gate swings to VDD has an on/off ratio of 1 to 3 between sf_cold and ff_hot at 0.55 V (`make device-currents`).
+- Cause: in weak inversion the ratio between the corners is set by the threshold spread and the temperature, not the width.
+- Fix: an lvt header whose gate is SLEEP at the VIO swing. In sleep its gate is 1.25 V beyond cut-off and it leaks 19 fA per um at ff_hot.
+
+## Latched address nets shorted to the address pins
+
+- Failed: the first power run at tt (0.5 V) drew 132 uA, and VVDD sat at 0.71 V, above VDD.
+- Cause: the decoder named its latched address nets a0 to a3, which SPICE reads as the ports A0 to A3. Each latch output inverter fought the 1.8 V input buffer and pumped VVDD through its PMOS drain.
+- Fix: the latched nets are address0 to address3 and their complements.
+
+## SAE was swallowed at 0.40 V
+
+- Failed: the pattern at tt and 0.40 V read 272 wrong bits of 768, and SAE never rose.
+- Cause: SAE was the AND of SE and CLK, and the SE pulse ended at CLK fall. At 0.40 V the 50 ns pulse did not pass the three gates behind it.
+- Fix: SAE follows SE through two inverters, and the system holds SE from the sense time to 95% of the cycle, well into the precharge phase. Late latches at the cold corners then complete too.
+
+## Precharge leakage into a read, and power
+
+- Failed: the precharge devices (pfet_01v8_lvt W = 16, L = 0.5) loaded PRE_N with 0.77 pF and leaked about 1.7 nA into a read at fs_cold, close to the cell's read current. Power at tt, 0.5 V was 1.25 uW.
+- Cause: an lvt PMOS gated at VDD has an on-current at sf_cold only 25 to 40 times its off-current at fs_cold.
+- Fix: the precharge PMOS are gated by the CLK pin at the VIO swing, which cuts them off hard during an access, so they can be W = 1, L = 0.35.
+
+## Precharge fought the write driver
+
+- Failed: with the precharge on CLK, power at tt, 0.5 V rose to 2.76 uW. VDD drew 12 uA on average in the precharge phase after a write.
+- Cause: the precharge turned on at CLK fall, while WDEN was still high, and each column's precharge fought its write driver for about 100 ns.
+- Fix: the write driver's pull-down stack ends in a footer NMOS gated by the CLK pin, so the pull-down stops at the same edge. Power fell to 2.0 uW.
+
+## Select gates switched 4 pF per data change
+
+- Failed: power at tt, 0.5 V was still 2.0 uW. A split of the supplies in a scratch copy of the power run gave 2.4 uA into VVDD and 1.4 uA into the precharge.
+- Cause: the write driver's data select devices were W = 8, L = 2 (16 um2 of gate each), and every change of D switched 32 of them.
+- Fix: the select devices are W = 6, L = 0.5.
