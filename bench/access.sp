@@ -6,10 +6,10 @@ Access bench of the 16x16 macro: time to a 20 mV split, then a read with SE at t
 * SENSE TIMING
 * SE fires this long after CLK rise: the slowest CLK-to-wordline time plus the slowest
 * development of 20 mV, with margin.
-.param se_045 = 450n
-.param se_040 = 550n
-.param se_delay = 650n
-.param period = 1u
+.param se_045 = 600n
+.param se_040 = 800n
+.param se_delay = 1100n
+.param period = 2u
 .param start = 2u
 .param vio = 1.8
 
@@ -42,7 +42,7 @@ let start3 = 0
 let start4 = 0
 let clock_to_line = 0
 let line_to_split = 0
-tran 1n 8u 0 2n
+tran 1n 12.5u 0 2n
 let half = 0.5*v(vdd)[0]
 
 * FIRST PASS: SPLIT TIME
@@ -50,11 +50,15 @@ let half = 0.5*v(vdd)[0]
 meas tran clock3 when v(clk_pin)=0.9 rise=4
 meas tran clock4 when v(clk_pin)=0.9 rise=5
 meas tran line3 when v(xdut.wl5)=$&half rise=1 from=$&clock3
-meas tran line4 when v(xdut.wl10)=$&half rise=2
-meas tran split3a when v(xdut.bl0,xdut.blb0)=0.02 rise=1 from=$&line3
-meas tran split3b when v(xdut.bl15,xdut.blb15)=0.02 rise=1 from=$&line3
-meas tran split4a when v(xdut.blb0,xdut.bl0)=0.02 rise=1 from=$&line4
-meas tran split4b when v(xdut.blb15,xdut.bl15)=0.02 rise=1 from=$&line4
+meas tran line4 when v(xdut.wl10)=$&half rise=3
+let ones_a = v(xdut.bl0) - v(xdut.blb0)
+let ones_b = v(xdut.bl15) - v(xdut.blb15)
+let zeros_a = v(xdut.blb0) - v(xdut.bl0)
+let zeros_b = v(xdut.blb15) - v(xdut.bl15)
+meas tran split3a when ones_a=0.02 rise=1 from=$&line3
+meas tran split3b when ones_b=0.02 rise=1 from=$&line3
+meas tran split4a when zeros_a=0.02 rise=1 from=$&line4
+meas tran split4b when zeros_b=0.02 rise=1 from=$&line4
 meas tran enable4 when v(se_pin)=0.9 rise=3
 meas tran sense4 when v(xdut.sae)=$&half rise=3
 let start3 = clock3
@@ -85,10 +89,10 @@ end
 let timing = clock_to_split - lag
 alterparam se_delay = $&timing
 reset
-tran 1n 8u 0 2n
+tran 1n 12.5u 0 2n
 let half = 0.5*v(vdd)[0]
 meas tran rise3 when v(xdut.wl5)=$&half rise=1 from=$&start3
-meas tran rise4 when v(xdut.wl10)=$&half rise=2
+meas tran rise4 when v(xdut.wl10)=$&half rise=3
 let ninety = 0.9*v(vdd)[0]
 let tenth = 0.1*v(vdd)[0]
 meas tran ones3 when v(q0)=$&ninety rise=1 from=$&rise3

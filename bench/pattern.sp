@@ -6,10 +6,10 @@ Pattern bench of the 16x16 macro: checkerboard, inverse and a walking 1, each wo
 * SENSE TIMING
 * SE fires this long after CLK rise: the slowest CLK-to-wordline time plus the slowest
 * development of 20 mV, with margin.
-.param se_045 = 450n
-.param se_040 = 550n
+.param se_045 = 600n
+.param se_040 = 800n
 .param se_delay = {vdd < 0.425 ? se_040 : se_045}
-.param period = 1u
+.param period = 2u
 .param start = 2u
 .param vio = 1.8
 
@@ -36,7 +36,7 @@ xloads q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vload 0 output_load
 .control
 set num_threads=1
 save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 check expect0 expect1 expect2 expect3 expect4 expect5 expect6 expect7 expect8 expect9 expect10 expect11 expect12 expect13 expect14 expect15 xdut.wl0 xdut.wl1 xdut.wl2 xdut.wl3 xdut.wl4 xdut.wl5 xdut.wl6 xdut.wl7 xdut.wl8 xdut.wl9 xdut.wl10 xdut.wl11 xdut.wl12 xdut.wl13 xdut.wl14 xdut.wl15 xdut.bl0 xdut.blb0 xdut.bl1 xdut.blb1 xdut.bl2 xdut.blb2 xdut.bl3 xdut.blb3 xdut.bl4 xdut.blb4 xdut.bl5 xdut.blb5 xdut.bl6 xdut.blb6 xdut.bl7 xdut.blb7 xdut.bl8 xdut.blb8 xdut.bl9 xdut.blb9 xdut.bl10 xdut.blb10 xdut.bl11 xdut.blb11 xdut.bl12 xdut.blb12 xdut.bl13 xdut.blb13 xdut.bl14 xdut.blb14 xdut.bl15 xdut.blb15 xdut.sae xdut.vvdd vdd
-tran 10n 130u 0 50n
+tran 10n 260u 0 50n
 
 * ERRORS AND SPLIT AT SENSE
 let half = 0.5*v(vdd)[0]
@@ -45,7 +45,7 @@ let reads = 0
 let smallest = 1
 let cycle = 0
 while cycle lt 128
-  let sample = 2u + cycle*1u + 0.95u
+  let sample = 2u + cycle*2u + 0.95*2u
   meas tran judged find v(check) at=$&sample
   if judged gt 0.5
     let reads = reads + 1

@@ -6,8 +6,8 @@ Power bench of the 16x16 macro: alternating writes and reads at 1 MHz
 * SENSE TIMING
 * SE fires this long after CLK rise: the slowest CLK-to-wordline time plus the slowest
 * development of 20 mV, with margin.
-.param se_045 = 450n
-.param se_040 = 550n
+.param se_045 = 400n
+.param se_040 = 800n
 .param se_delay = {vdd < 0.425 ? se_040 : se_045}
 .param period = 1u
 .param start = 2u
@@ -47,7 +47,7 @@ let reads = 0
 let smallest = 1
 let cycle = 0
 while cycle lt 8
-  let sample = 2u + cycle*1u + 0.95u
+  let sample = 2u + cycle*1u + 0.95*1u
   meas tran judged find v(check) at=$&sample
   if judged gt 0.5
     let reads = reads + 1

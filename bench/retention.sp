@@ -6,10 +6,10 @@ Retention bench of the 16x16 macro: every word through a real sleep, and every w
 * SENSE TIMING
 * SE fires this long after CLK rise: the slowest CLK-to-wordline time plus the slowest
 * development of 20 mV, with margin.
-.param se_045 = 450n
-.param se_040 = 550n
+.param se_045 = 600n
+.param se_040 = 800n
 .param se_delay = {vdd < 0.425 ? se_040 : se_045}
-.param period = 1u
+.param period = 2u
 .param start = 2u
 .param vio = 1.8
 
@@ -85,7 +85,7 @@ xrloads rq0 rq1 rq2 rq3 rq4 rq5 rq6 rq7 rq8 rq9 rq10 rq11 rq12 rq13 rq14 rq15 vl
 .control
 set num_threads=1
 save vdd q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 check expect0 expect1 expect2 expect3 expect4 expect5 expect6 expect7 expect8 expect9 expect10 expect11 expect12 expect13 expect14 expect15 xdut.bl0 xdut.blb0 xdut.bl1 xdut.blb1 xdut.bl2 xdut.blb2 xdut.bl3 xdut.blb3 xdut.bl4 xdut.blb4 xdut.bl5 xdut.blb5 xdut.bl6 xdut.blb6 xdut.bl7 xdut.blb7 xdut.bl8 xdut.blb8 xdut.bl9 xdut.blb9 xdut.bl10 xdut.blb10 xdut.bl11 xdut.blb11 xdut.bl12 xdut.blb12 xdut.bl13 xdut.blb13 xdut.bl14 xdut.blb14 xdut.bl15 xdut.blb15 xdut.sae rq0 rq1 rq2 rq3 rq4 rq5 rq6 rq7 rq8 rq9 rq10 rq11 rq12 rq13 rq14 rq15 rcheck rexpect0 rexpect1 rexpect2 rexpect3 rexpect4 rexpect5 rexpect6 rexpect7 rexpect8 rexpect9 rexpect10 rexpect11 rexpect12 rexpect13 rexpect14 rexpect15 xrdut.bl0 xrdut.blb0 xrdut.bl1 xrdut.blb1 xrdut.bl2 xrdut.blb2 xrdut.bl3 xrdut.blb3 xrdut.bl4 xrdut.blb4 xrdut.bl5 xrdut.blb5 xrdut.bl6 xrdut.blb6 xrdut.bl7 xrdut.blb7 xrdut.bl8 xrdut.blb8 xrdut.bl9 xrdut.blb9 xrdut.bl10 xrdut.blb10 xrdut.bl11 xrdut.blb11 xrdut.bl12 xrdut.blb12 xrdut.bl13 xrdut.blb13 xrdut.bl14 xrdut.blb14 xrdut.bl15 xrdut.blb15 xrdut.sae
-tran 10n 62u 0 50n
+tran 10n 90u 0 50n
 let errors = 0
 
 * ERRORS AND SPLIT AT SENSE
@@ -93,8 +93,8 @@ let half = 0.5*v(vdd)[0]
 let reads = 0
 let smallest = 1
 let cycle = 0
-while cycle lt 57
-  let sample = 2u + cycle*1u + 0.95u
+while cycle lt 43
+  let sample = 2u + cycle*2u + 0.95*2u
   meas tran judged find v(check) at=$&sample
   if judged gt 0.5
     let reads = reads + 1
@@ -128,7 +128,7 @@ let reads = 0
 let smallest = 1
 let cycle = 0
 while cycle lt 20
-  let sample = 2u + cycle*1u + 0.95u
+  let sample = 2u + cycle*2u + 0.95*2u
   meas tran judged find v(rcheck) at=$&sample
   if judged gt 0.5
     let reads = reads + 1

@@ -6,10 +6,10 @@ Sleep bench of the 16x16 macro: supply current once VVDD has decayed, with the h
 * SENSE TIMING
 * SE fires this long after CLK rise: the slowest CLK-to-wordline time plus the slowest
 * development of 20 mV, with margin.
-.param se_045 = 450n
-.param se_040 = 550n
+.param se_045 = 600n
+.param se_040 = 800n
 .param se_delay = {vdd < 0.425 ? se_040 : se_045}
-.param period = 1u
+.param period = 2u
 .param start = 2u
 .param vio = 1.8
 

@@ -6,10 +6,10 @@ Wake-up bench of the 16x16 macro: header on from the decayed state of a long sle
 * SENSE TIMING
 * SE fires this long after CLK rise: the slowest CLK-to-wordline time plus the slowest
 * development of 20 mV, with margin.
-.param se_045 = 450n
-.param se_040 = 550n
+.param se_045 = 600n
+.param se_040 = 800n
 .param se_delay = {vdd < 0.425 ? se_040 : se_045}
-.param period = 1u
+.param period = 2u
 .param start = 2u
 .param vio = 1.8
 
@@ -22,8 +22,8 @@ vio vio 0 {vio}
 
 * SYSTEM LOGIC ON VIO
 vsleep sleep_src 0 pwl(0 {vio} {t_wake} {vio} {t_wake + 2n} 0)
-vclk clk_src 0 pwl(0 0 {t_read} 0 {t_read + 2n} {vio} {t_read + 700n} {vio} {t_read + 702n} 0)
-vse se_src 0 pwl(0 0 {t_read + se_delay} 0 {t_read + se_delay + 2n} {vio} {t_read + 950n} {vio} {t_read + 952n} 0)
+vclk clk_src 0 pwl(0 0 {t_read} 0 {t_read + 2n} {vio} {t_read + 1.2u} {vio} {t_read + 1.202u} 0)
+vse se_src 0 pwl(0 0 {t_read + se_delay} 0 {t_read + se_delay + 2n} {vio} {t_read + 1.9u} {vio} {t_read + 1.902u} 0)
 vlow low 0 0
 vhigh high 0 {vio}
 xdrivers sleep_src clk_src low se_src low high high low low low low low low low low low low low low low low low low low sleep_pin clk_pin we_pin se_pin a0_pin a1_pin a2_pin a3_pin d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin d8_pin d9_pin d10_pin d11_pin d12_pin d13_pin d14_pin d15_pin vio 0 system_drivers
@@ -91,7 +91,7 @@ let peak = 0
 let trial = 0
 while trial lt 6
   let read = wake + when
-  let stop = read + 1u
+  let stop = read + 2u
   alterparam t_read = $&read
   reset
   tran 1n $&stop 0 2n

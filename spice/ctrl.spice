@@ -40,12 +40,10 @@ xclk ck_n ck VVDD VSS ctrl_inv wn=2 wp=2
 * PHASE DELAYS
 xd1a ck d1a VVDD VSS ctrl_inv
 xd1 d1a d1 VVDD VSS ctrl_inv
-xd2a d1 d2a VVDD VSS ctrl_inv
-xd2 d2a d2 VVDD VSS ctrl_inv
 
 * WORDLINE ENABLE
-xwlg ck d1 wlen_n VVDD VSS ctrl_nand2
-xwl wlen_n WLEN VVDD VSS ctrl_inv wn=4 wp=4 $ 16 NAND3 inputs
+* The precharge follows the CLK pin itself, so the wordline needs no delay behind it.
+xwl ck_n WLEN VVDD VSS ctrl_inv wn=4 wp=4 $ 16 NAND3 inputs
 
 * WRITE ENABLE
 xlatch_n LATCH latch_n VVDD VSS ctrl_inv wn=0.42 wp=0.42
@@ -54,7 +52,9 @@ xwdg we_l d1 wden_n VVDD VSS ctrl_nand2
 xwd wden_n WDEN VVDD VSS ctrl_inv wn=2 wp=2 $ 16 write drivers
 
 * LATCH OPEN
-xlag ck d2 latch_a VVDD VSS ctrl_nor2
+* Once WLEN is low no wordline can rise, and the CLK footer has already released the
+* write drivers, so the input latches may open as soon as WLEN has fallen.
+xlag ck WLEN latch_a VVDD VSS ctrl_nor2
 xla1 latch_a latch_b VVDD VSS ctrl_inv
 xla latch_b LATCH VVDD VSS ctrl_inv wn=4 wp=4 $ 21 input latches
 

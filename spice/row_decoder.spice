@@ -62,35 +62,67 @@ xhigh3 high3_n high3 VVDD VSS row_decoder_inv wn=2 wp=2
 
 * ROW GATES AND DRIVERS
 xrow0 high0 low0 WLEN wl0_n VVDD VSS row_decoder_nand3 wn=4
-xdrv0 wl0_n WL0 VVDD VSS row_decoder_inv wn=6 wp=16 $ 32 pass gates of 4.5 um2; the NMOS holds an idle line against the PMOS leakage at fs_cold
+xbuf0 wl0_n wl0_a VVDD VSS row_decoder_inv wn=1 wp=2 $ small, so the NAND3 stack sees a light load
+xpre0 wl0_a wl0_b VVDD VSS row_decoder_inv wn=6 wp=3 $ wide NMOS for the edge that raises the wordline
+xdrv0 wl0_b WL0 VVDD VSS row_decoder_inv wn=6 wp=16 $ 32 pass gates of 4.5 um2; the NMOS holds an idle line against the PMOS leakage at fs_cold
 xrow1 high0 low1 WLEN wl1_n VVDD VSS row_decoder_nand3 wn=4
-xdrv1 wl1_n WL1 VVDD VSS row_decoder_inv wn=6 wp=16
+xbuf1 wl1_n wl1_a VVDD VSS row_decoder_inv wn=1 wp=2
+xpre1 wl1_a wl1_b VVDD VSS row_decoder_inv wn=6 wp=3
+xdrv1 wl1_b WL1 VVDD VSS row_decoder_inv wn=6 wp=16
 xrow2 high0 low2 WLEN wl2_n VVDD VSS row_decoder_nand3 wn=4
-xdrv2 wl2_n WL2 VVDD VSS row_decoder_inv wn=6 wp=16
+xbuf2 wl2_n wl2_a VVDD VSS row_decoder_inv wn=1 wp=2
+xpre2 wl2_a wl2_b VVDD VSS row_decoder_inv wn=6 wp=3
+xdrv2 wl2_b WL2 VVDD VSS row_decoder_inv wn=6 wp=16
 xrow3 high0 low3 WLEN wl3_n VVDD VSS row_decoder_nand3 wn=4
-xdrv3 wl3_n WL3 VVDD VSS row_decoder_inv wn=6 wp=16
+xbuf3 wl3_n wl3_a VVDD VSS row_decoder_inv wn=1 wp=2
+xpre3 wl3_a wl3_b VVDD VSS row_decoder_inv wn=6 wp=3
+xdrv3 wl3_b WL3 VVDD VSS row_decoder_inv wn=6 wp=16
 xrow4 high1 low0 WLEN wl4_n VVDD VSS row_decoder_nand3 wn=4
-xdrv4 wl4_n WL4 VVDD VSS row_decoder_inv wn=6 wp=16
+xbuf4 wl4_n wl4_a VVDD VSS row_decoder_inv wn=1 wp=2
+xpre4 wl4_a wl4_b VVDD VSS row_decoder_inv wn=6 wp=3
+xdrv4 wl4_b WL4 VVDD VSS row_decoder_inv wn=6 wp=16
 xrow5 high1 low1 WLEN wl5_n VVDD VSS row_decoder_nand3 wn=4
-xdrv5 wl5_n WL5 VVDD VSS row_decoder_inv wn=6 wp=16
+xbuf5 wl5_n wl5_a VVDD VSS row_decoder_inv wn=1 wp=2
+xpre5 wl5_a wl5_b VVDD VSS row_decoder_inv wn=6 wp=3
+xdrv5 wl5_b WL5 VVDD VSS row_decoder_inv wn=6 wp=16
 xrow6 high1 low2 WLEN wl6_n VVDD VSS row_decoder_nand3 wn=4
-xdrv6 wl6_n WL6 VVDD VSS row_decoder_inv wn=6 wp=16
+xbuf6 wl6_n wl6_a VVDD VSS row_decoder_inv wn=1 wp=2
+xpre6 wl6_a wl6_b VVDD VSS row_decoder_inv wn=6 wp=3
+xdrv6 wl6_b WL6 VVDD VSS row_decoder_inv wn=6 wp=16
 xrow7 high1 low3 WLEN wl7_n VVDD VSS row_decoder_nand3 wn=4
-xdrv7 wl7_n WL7 VVDD VSS row_decoder_inv wn=6 wp=16
+xbuf7 wl7_n wl7_a VVDD VSS row_decoder_inv wn=1 wp=2
+xpre7 wl7_a wl7_b VVDD VSS row_decoder_inv wn=6 wp=3
+xdrv7 wl7_b WL7 VVDD VSS row_decoder_inv wn=6 wp=16
 xrow8 high2 low0 WLEN wl8_n VVDD VSS row_decoder_nand3 wn=4
-xdrv8 wl8_n WL8 VVDD VSS row_decoder_inv wn=6 wp=16
+xbuf8 wl8_n wl8_a VVDD VSS row_decoder_inv wn=1 wp=2
+xpre8 wl8_a wl8_b VVDD VSS row_decoder_inv wn=6 wp=3
+xdrv8 wl8_b WL8 VVDD VSS row_decoder_inv wn=6 wp=16
 xrow9 high2 low1 WLEN wl9_n VVDD VSS row_decoder_nand3 wn=4
-xdrv9 wl9_n WL9 VVDD VSS row_decoder_inv wn=6 wp=16
+xbuf9 wl9_n wl9_a VVDD VSS row_decoder_inv wn=1 wp=2
+xpre9 wl9_a wl9_b VVDD VSS row_decoder_inv wn=6 wp=3
+xdrv9 wl9_b WL9 VVDD VSS row_decoder_inv wn=6 wp=16
 xrow10 high2 low2 WLEN wl10_n VVDD VSS row_decoder_nand3 wn=4
-xdrv10 wl10_n WL10 VVDD VSS row_decoder_inv wn=6 wp=16
+xbuf10 wl10_n wl10_a VVDD VSS row_decoder_inv wn=1 wp=2
+xpre10 wl10_a wl10_b VVDD VSS row_decoder_inv wn=6 wp=3
+xdrv10 wl10_b WL10 VVDD VSS row_decoder_inv wn=6 wp=16
 xrow11 high2 low3 WLEN wl11_n VVDD VSS row_decoder_nand3 wn=4
-xdrv11 wl11_n WL11 VVDD VSS row_decoder_inv wn=6 wp=16
+xbuf11 wl11_n wl11_a VVDD VSS row_decoder_inv wn=1 wp=2
+xpre11 wl11_a wl11_b VVDD VSS row_decoder_inv wn=6 wp=3
+xdrv11 wl11_b WL11 VVDD VSS row_decoder_inv wn=6 wp=16
 xrow12 high3 low0 WLEN wl12_n VVDD VSS row_decoder_nand3 wn=4
-xdrv12 wl12_n WL12 VVDD VSS row_decoder_inv wn=6 wp=16
+xbuf12 wl12_n wl12_a VVDD VSS row_decoder_inv wn=1 wp=2
+xpre12 wl12_a wl12_b VVDD VSS row_decoder_inv wn=6 wp=3
+xdrv12 wl12_b WL12 VVDD VSS row_decoder_inv wn=6 wp=16
 xrow13 high3 low1 WLEN wl13_n VVDD VSS row_decoder_nand3 wn=4
-xdrv13 wl13_n WL13 VVDD VSS row_decoder_inv wn=6 wp=16
+xbuf13 wl13_n wl13_a VVDD VSS row_decoder_inv wn=1 wp=2
+xpre13 wl13_a wl13_b VVDD VSS row_decoder_inv wn=6 wp=3
+xdrv13 wl13_b WL13 VVDD VSS row_decoder_inv wn=6 wp=16
 xrow14 high3 low2 WLEN wl14_n VVDD VSS row_decoder_nand3 wn=4
-xdrv14 wl14_n WL14 VVDD VSS row_decoder_inv wn=6 wp=16
+xbuf14 wl14_n wl14_a VVDD VSS row_decoder_inv wn=1 wp=2
+xpre14 wl14_a wl14_b VVDD VSS row_decoder_inv wn=6 wp=3
+xdrv14 wl14_b WL14 VVDD VSS row_decoder_inv wn=6 wp=16
 xrow15 high3 low3 WLEN wl15_n VVDD VSS row_decoder_nand3 wn=4
-xdrv15 wl15_n WL15 VVDD VSS row_decoder_inv wn=6 wp=16
+xbuf15 wl15_n wl15_a VVDD VSS row_decoder_inv wn=1 wp=2
+xpre15 wl15_a wl15_b VVDD VSS row_decoder_inv wn=6 wp=3
+xdrv15 wl15_b WL15 VVDD VSS row_decoder_inv wn=6 wp=16
 .ends row_decoder

@@ -43,3 +43,27 @@ Each note gives what failed, its cause and the fix. The runs named are `signoff 
 - Failed: power at tt, 0.5 V was still 2.0 uW. A split of the supplies in a scratch copy of the power run gave 2.4 uA into VVDD and 1.4 uA into the precharge.
 - Cause: the write driver's data select devices were W = 8, L = 2 (16 um2 of gate each), and every change of D switched 32 of them.
 - Fix: the select devices are W = 6, L = 0.5.
+
+## StrongARM sense latch failed at the cold corners
+
+- Failed: in a scratch column bench the StrongARM latch read wrongly at ss_cold.
+- Cause: at 0.45 V and 0 C its internal nodes move so slowly that the coupling from SAE and the cross-coupled pair corrupted the decision before the latch turned over.
+- Fix: an integrating input stage whose two nodes fall at rates set by BL and BLB, a cross-coupled NOR pair that keeps whichever fell first, and a set-reset latch. Its offset sigma at tt is 4.7 mV (30 fixed-seed samples).
+
+## No cell writes within the access phase at fs_cold
+
+- Failed: in the sweep of cell L (`make sweep-l`) no row flips within 500 ns at fs_cold. The fastest flips after 1265 ns, and the chosen cell needs about 2 us.
+- Cause: sf needs strong pull-ups for read SNM and fs weak ones for writing, and the pfet-to-nfet strength ratio swings by about 180 times between them. The node capacitance grows with the pass width, so widening does not help.
+- Fix: none yet. The pattern and retention rows are open at fs_cold and ss_cold. The next step is a longer access phase at the cold corners or a write assist, which needs a review of its own.
+
+## Sixteen cells load a bitline with 86 fF
+
+- Failed: the bitline reaches a 20 mV split 234 ns after the wordline at fs_cold, before any sense delay, against the 200 ns access row.
+- Cause: each cell adds about 5.4 fF of pass junction and overlap, and the read current and this load both grow with the pass width.
+- Fix: none yet. The access row is open.
+
+## The wordline rose 354 ns after CLK at tt
+
+- Failed: the access bench at tt measured 354 ns from CLK rise to wordline rise.
+- Cause: WLEN still waited behind a two-inverter delay meant for the old precharge, and each NAND3 drove the 22 um wordline driver directly through its three-high NMOS stack.
+- Fix: WLEN comes straight from the clock input, and two inverters buffer each NAND3 before the driver.
