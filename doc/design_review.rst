@@ -91,7 +91,7 @@ Second review of the plan
    * - 2
      - A word read in the cycle after its write can fail, and the old pattern never tried it.
      - high
-     - The pattern writes each word and reads it in the next cycle. The benches use one cycle of 1 us.
+     - The pattern writes each word and reads it in the next cycle. The benches at 0.45 V use one cycle of 2 us (1.2 us access), and the power bench checks its reads at 1 MHz and tt.
      - The pattern rows. See C1 and C2 below for what this shows at the cold corners.
    * - 3
      - The header budget omitted the wordline charge.
@@ -146,7 +146,7 @@ These cover the input levels, the super cut-off header, the write driver supply,
    * - C5
      - Q swings only to VVDD, so a kit gate on VIO reads a 1 as 0.
      - medium
-     - Q is a VDD-level output, as the datasheet states. The system needs a level shifter, which is not part of the macro.
+     - Q is a VDD-level output, as the README states. The system needs a level shifter, which is not part of the macro.
      - None. Listed.
    * - C6
      - The VVDD budget still assumed 0.2 pF, and wide lvt fingers carry less current per um than one of 1 um.
@@ -186,15 +186,15 @@ This covers the precharge gated by CLK and SAE following SE.
    * - P4
      - The smallest precharge takes 423 ns at sf_cold to restore a bitline from 0 V.
      - low
-     - The precharge devices are W = 1 um, and the access phase is 70% of the cycle, so the precharge phase is 300 ns.
+     - The precharge devices are W = 1 um, and the precharge phase of the benches at 0.45 V is 0.8 us.
      - The pattern row at sf_cold.
    * - P5
      - At CLK fall the equaliser collapses the split within 2 ns at fs_cold, so holding SE into the precharge phase does not help a late sense.
      - low
-     - Sensing must end before CLK fall, and the datasheet says so. The access phase is 70% of the cycle.
+     - Sensing must end before CLK fall, and the README says so. The access phase at 0.45 V is 1.2 us.
      - The access bench counts no time after CLK fall.
    * - P6
      - SAE is not qualified by the clock, so an SE left high through sleep fires the sense amplifiers during wake-up.
      - low
-     - The datasheet requires SE low before SLEEP and until the first read.
+     - The README requires SE low before SLEEP and until the first read, and the benches keep it so.
      - None. Listed.

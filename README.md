@@ -32,11 +32,32 @@ This is a first cut. It reads and writes at typical, and every transistor row of
 | D[15:0] | input | VIO | write data, latched at CLK rise |
 | Q[15:0] | output | VDD | read data, held from one sense to the next, 0 in sleep |
 
-VIO is the 1.6 to 1.95 V logic supply of the system that drives the macro, where the PDK's standard cells work. Every input ends on transistor gates. Q swings only to VVDD, so logic on VIO needs a level shifter to read it. A, D and WE may change at CLK fall. Sleep is entered and left with CLK low, and SE must be low from before SLEEP rises until the first read after wake-up.
+VIO is the 1.6 to 1.95 V logic supply of the system that drives the macro, where the PDK's standard cells work. Every input ends on transistor gates. Q swings only to VVDD, so logic on VIO needs a level shifter to read it. A, D and WE may change at CLK fall. Sleep is entered and left with CLK low, and SE must be low from before SLEEP rises until the first read after wake-up. VIO must stay up through sleep, because the header is held off by SLEEP at the VIO level. Sensing must complete before CLK falls, since the precharge turns on at that edge.
 
 ## Results
 
-RESULTS_TABLE
+All figures are schematic: the array is not drawn yet, so nothing is extracted. They come from the `signoff run` that `.ci/run` made on a clean clone of commit 9b5e723, whose circuits and benches this landing carries unchanged. The worst corner of each row is named, and the pending list gives the reason for every unmet row.
+
+| Row (specification limit) | Figure | Corner | Status |
+|---|---|---|---|
+| pattern_tt: 0 errors at tt, 0.45 V | 0 of 768 bits | tt | met |
+| pattern: 0 errors at every corner, 0.45 V | 368 of 768 bits | sf_cold, ss_cold | open (0 at tt, ff_hot, fs_cold) |
+| pattern_040 (stretch): 0 errors at tt, 0.40 V | 0 of 768 bits | tt | met |
+| access: at most 200 ns | 221 ns at tt, no value at the cold corners | tt | open (73 ns at ff_hot) |
+| read_snm: at least 45 mV | 56.9 mV | sf_cold, 0 C | met |
+| read_snm_mismatch: mean minus 3 sigma at least 27 mV | 90.3 mV (sigma 2.3 mV, 100 samples) | tt | met |
+| read_to_leak: at least 3 | 1136 | ff_hot, 0.45 V | met |
+| wake: at most 1000 ns | 1051 ns at tt, no read within 2 us at sf_cold and ss_cold | sf_cold | open (730 ns at ff_hot) |
+| retention: 0 errors | RETENTION_FIGURE | | open |
+| sleep_leakage: at most 50 nA | 25.7 nA | ff_hot, 0.55 V | met |
+| power: at most 1 uW | 1.87 uW | tt, 0.5 V, 1 MHz | open |
+| droop (project): at most 10% | 9.7% | sf_cold | met |
+| wl_wake_peak (project): at most 50 mV | 15.9 mV | ff_hot | met |
+| wl_unselected (project): at most 50 mV | 447 mV | fs_cold | open (12 mV at tt) |
+| clk_wordline (project): at most 40 ns | 158 ns | tt | open (50 ns at ff_hot) |
+| split (project): at least 20 mV | not valid yet, see the pending list | | open |
+
+The model, logic and flow rows have no bench yet, because the model and the controller are not built.
 
 ## Commands
 

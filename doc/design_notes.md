@@ -67,3 +67,41 @@ Each note gives what failed, its cause and the fix. The runs named are `signoff 
 - Failed: the access bench at tt measured 354 ns from CLK rise to wordline rise.
 - Cause: WLEN still waited behind a two-inverter delay meant for the old precharge, and each NAND3 drove the 22 um wordline driver directly through its three-high NMOS stack.
 - Fix: WLEN comes straight from the clock input, and two inverters buffer each NAND3 before the driver.
+
+## Power over its limit: three attempts
+
+The power row (at most 1 uW at tt, 0.5 V, 1 MHz) is not met. Each attempt is a power run at tt.
+
+| Attempt | Change | Power |
+|---|---|---|
+| 1 | precharge gated by the CLK pin, write driver footer on CLK | 2.00 uW |
+| 2 | data select devices of the write driver cut from 16 to 3 um2 of gate | 1.85 uW |
+| 3 | SE raised on reads only, chosen cell, buffered wordline path | 1.87 uW |
+
+A split of the supplies in a scratch copy of the run gave 1.3 uA into the precharge, 1.0 uA into the sense amplifiers, 0.6 uA into the control block, 0.4 uA into the write drivers' VVDD side, 0.3 uA into the decoder and 0.15 uA into the array. The precharge current is more than the written bitlines alone need, and its cause is not found yet.
+
+## Spurious sense before each read
+
+- Failed: the pattern's smallest split at SE reads 0.7 to 13 mV at corners with no read error.
+- Cause: a bench fault. The system's SE is the AND of a pulse held to 95% of the cycle and the read flag, and the read flag of the next cycle rises at CLK fall while the pulse of a write cycle is still high. So SAE fires once in the precharge phase before a read, and the split is sampled one SAE edge early.
+- Fix: not made yet. The split row is open with this reason.
+
+## Late wordline at sf_cold and ss_cold
+
+- Failed: the pattern at sf_cold and ss_cold reads 368 of 768 bits wrong, with no split at SE, and no read passes within 2 us of wake-up there. At fs_cold a second wordline reaches 447 mV, although no bit is read wrong.
+- Cause: not pinned down yet. The access bench found no wordline edge at ss_cold within its window, which points at the decoder and latch path, whose every stage takes 50 to 300 ns at the cold corners.
+- Fix: none yet. The pattern, wake, retention, access and wl_unselected rows are open.
+
+## CPU time of each bench
+
+From the whole `signoff run` of `.ci/run` on a clean clone, 8 cores shared by every run at once, as the CPU minutes that each ngspice process had used (ps).
+
+| Bench | tt | ss_cold | ff_hot | sf_cold | fs_cold |
+|---|---|---|---|---|---|
+| pattern (256 us, 128 accesses) | 54 | 40 | 50 | 40 | 50 |
+| access (two runs of 12.5 us) | 10 | 8 | 9 | 9 | 9 |
+| wake (bisection, up to 6 runs) | 10 | 4 | 9 | 4 | 9 |
+| retention (90 us, two macros) | RET | RET | RET | RET | RET |
+| snm (one run) | 0.05 | 0.05 | 0.05 | 0.05 | 0.05 |
+
+The pattern runs at tt twice (the rows pattern_tt and pattern) and once more at 0.40 V. The sleep and power benches take about 3 CPU minutes each at their one corner, and the 100 mismatch samples of snm about 4 minutes in all. Most of each run's first 90 s go into expanding the kit's device subcircuits.

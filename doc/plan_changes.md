@@ -37,7 +37,9 @@ The precharge devices take CLK itself as their gate signal (PRE_N is the CLK pin
 
 Sleep is entered and held with CLK low, so the precharge stays on and the bitlines stay at VDD through sleep and wake-up, as before. The NOR of PRE and SLEEP in the header and the PRE output of the control block are dropped. Precharge now turns on at CLK fall, while the wordline is still falling. So that the precharge and a write driver never fight, the write driver gets a CLK port, and its pull-down stack ends in a footer NMOS gated by the CLK pin, which releases the bitline at the same edge.
 
-SAE follows SE through two inverters. The system holds SE from the sense time into the precharge phase, so a sense latch that resolves late at a cold corner still completes.
+SAE follows SE through two inverters. The system raises SE on reads only and holds it to 95% of the cycle. The equaliser collapses the split at CLK fall, so the sense latch must still decide within the access phase.
+
+The input latches open as soon as WLEN has fallen after CLK fall, rather than after a fixed delay. With WLEN low no wordline can rise, and the CLK footer has already released the write drivers.
 
 ## VVDD charge during an access
 
@@ -47,7 +49,7 @@ The CLAMP NAND must not see a drooping VVDD as a low input. Its VVDD input drive
 
 ## Cycle, pattern and retention
 
-The benches use one cycle time, 1 us, with CLK high for 500 ns. The pattern bench writes each word and reads it in the very next cycle, so a cell that was only partly written is read before its pull-up can finish the job:
+The benches at 0.45 V and 0.40 V use one cycle of 2 us, with CLK high for 1.2 us and low for 0.8 us. At 0.45 V a single lvt gate takes 20 to 70 ns at the cold corners, and the input latches, the predecoder and the precharge must all settle in the low phase. The power bench keeps the specification's 1 MHz at tt and 0.5 V, with CLK high for half the cycle, and checks its reads too. The pattern bench writes each word and reads it in the very next cycle, so a cell that was only partly written is read before its pull-up can finish the job:
 1. For every word: write the checkerboard, read it, write the inverse, read it (64 accesses).
 2. Clear every word of column 0 (16 writes of 0x0000), then walk a lone 1 down that column: write it into word r, read word r, write 0x0000 back into word r (48 accesses).
 
