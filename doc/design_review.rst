@@ -59,7 +59,7 @@ Review of the architecture
      - The header had to recharge the bitlines too, needing an on/off ratio near 170.
      - high
      - Precharge on VDD, bitlines at VDD through sleep.
-     - The wake row and the sleep_leakage row. The header itself was changed again (C-part below).
+     - The wake row and the sleep_leakage row. The header itself was changed again, as the reviews of our changes record.
    * - R10
      - pfet_01v8 periphery carries pA per um at sf_cold.
      - high
@@ -96,7 +96,7 @@ Second review of the plan
    * - 3
      - The header budget omitted the wordline charge.
      - medium
-     - A 1 pF MIM reservoir on VVDD and a 40 um header.
+     - A 2 pF MIM reservoir on VVDD and a 40 um header.
      - The project rows droop (at most 10%) and clk_wordline.
    * - 4
      - The precharged bitlines fed VVDD through the write driver's PMOS pair.
@@ -126,8 +126,8 @@ These cover the input levels, the super cut-off header, the write driver supply,
    * - C1
      - A write does not finish in the access phase at fs_cold or ss_cold. With the wordline held, the cell flips after 1.6 us at fs_cold and 1.04 us at ss_cold, against 0.26 us at tt.
      - high
-     - Open. The cell's node capacitance grows with its width, so sizing alone does not help. A longer access phase at the cold corners, or a cell chosen for write time, is needed.
-     - The pattern row at fs_cold and ss_cold, listed.
+     - Partly. The benches at 0.45 V now hold CLK high for 1.2 us of a 2 us cycle, and the pattern at fs_cold reads no error. ss_cold and sf_cold still read wrongly, for causes not pinned down yet.
+     - The pattern row, listed for sf_cold and ss_cold.
    * - C2
      - At sf_cold the node written to 1 reaches only 0.09 V, and the read in the next cycle sees a split of 15 mV.
      - high
@@ -151,7 +151,7 @@ These cover the input levels, the super cut-off header, the write driver supply,
    * - C6
      - The VVDD budget still assumed 0.2 pF, and wide lvt fingers carry less current per um than one of 1 um.
      - low
-     - The header was widened to 40 um, and the droop is measured in the pattern bench.
+     - The header was widened to 40 um and the reservoir to 2 pF, and the droop is measured in the pattern bench (9.7% at sf_cold, the worst corner).
      - The project row droop and the wake row.
 
 Review of the precharge change

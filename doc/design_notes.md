@@ -101,7 +101,13 @@ From the whole `signoff run` of `.ci/run` on a clean clone, 8 cores shared by ev
 | pattern (256 us, 128 accesses) | 54 | 40 | 50 | 40 | 50 |
 | access (two runs of 12.5 us) | 10 | 8 | 9 | 9 | 9 |
 | wake (bisection, up to 6 runs) | 10 | 4 | 9 | 4 | 9 |
-| retention (90 us, two macros) | RET | RET | RET | RET | RET |
+| retention (90 us, two macros) | stopped | stopped | stopped | over 40 | over 40 |
 | snm (one run) | 0.05 | 0.05 | 0.05 | 0.05 | 0.05 |
 
-The pattern runs at tt twice (the rows pattern_tt and pattern) and once more at 0.40 V. The sleep and power benches take about 3 CPU minutes each at their one corner, and the 100 mismatch samples of snm about 4 minutes in all. Most of each run's first 90 s go into expanding the kit's device subcircuits.
+The pattern runs at tt twice (the rows pattern_tt and pattern) and once more at 0.40 V. Each retention run holds 4.6 GB, and with other runs beside it the kernel's OOM killer stopped it at tt, ss_cold and ff_hot (marked stopped); the others were still running after 40 CPU minutes. The configuration now caps it at 30 minutes so that CI stays within its limit. The sleep and power benches take about 3 CPU minutes each at their one corner, and the 100 mismatch samples of snm about 4 minutes in all. Most of each run's first 90 s go into expanding the kit's device subcircuits.
+
+## Retention reads fail at fs_cold
+
+- Failed: the retention bench at fs_cold read 288 of 512 bits wrong, 146 after the real sleep and 142 from the decayed state, although the pattern at fs_cold reads no error.
+- Cause: not found yet. Both runs read 16 words in a row after wake-up, where the pattern always reads the word it has just written, so a slow sense with a leftover split from the previous cycle is a suspect (the same hole as review finding P4).
+- Fix: none yet. The retention row is open.
