@@ -48,7 +48,7 @@ All figures are schematic: the array is not drawn yet, so nothing is extracted. 
 | read_snm_mismatch: mean minus 3 sigma at least 27 mV | 90.3 mV (sigma 2.3 mV, 100 samples) | tt | met |
 | read_to_leak: at least 3 | 1136 | ff_hot, 0.45 V | met |
 | wake: at most 1000 ns | 1051 ns at tt, no read within 2 us at sf_cold and ss_cold | sf_cold | open (730 ns at ff_hot) |
-| retention: 0 errors | 288 of 512 bits (146 after the real sleep, 142 from the decayed state) | fs_cold | open (stopped at tt, ss_cold and ff_hot, see the pending list) |
+| retention: 0 errors | no valid run; the fs_cold run printed 288 of 512 bits wrong before a failed measure voided it | fs_cold | open (stopped at tt, ss_cold and ff_hot, see the pending list) |
 | sleep_leakage: at most 50 nA | 25.7 nA | ff_hot, 0.55 V | met |
 | power: at most 1 uW | 1.87 uW | tt, 0.5 V, 1 MHz | open |
 | droop (project): at most 10% | 9.7% | sf_cold | met |
