@@ -6,8 +6,9 @@ PYTHON ?= python3
 all: pattern
 
 # PATTERN AT TYPICAL
+# Once, at 0.45 V; the stretch row at 0.40 V runs in the whole sign-off.
 pattern:
-	signoff sim $(CONFIG) pattern --corner tt
+	signoff sim $(CONFIG) pattern --corner tt --at vdd=0.45 -j 1
 
 # TESTS AND SIGN-OFF
 test: measure-tests signoff pending
@@ -16,7 +17,9 @@ measure-tests:
 	$(PYTHON) -m pytest -q measure/tests
 
 signoff:
-	signoff run $(CONFIG)
+	mkdir -p build
+	/usr/bin/time -v signoff run $(CONFIG) 2> build/signoff_time.txt || { cat build/signoff_time.txt >&2; exit 1; }
+	@grep -E 'User time|System time|Elapsed|Maximum resident' build/signoff_time.txt
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -1,4 +1,4 @@
-.subckt sram16x16 VDD VSS SLEEP CLK WE SE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
+.subckt sram16x16 VDD VSS VIO SLEEP CLK WE SE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 * SUPPLY AND ALWAYS-ON GATES
 xheader VDD vvdd SLEEP clamp VSS header
 
@@ -43,20 +43,38 @@ xwrite12 bl12 blb12 D12 latch wden CLK VDD vvdd VSS write_driver
 xwrite13 bl13 blb13 D13 latch wden CLK VDD vvdd VSS write_driver
 xwrite14 bl14 blb14 D14 latch wden CLK VDD vvdd VSS write_driver
 xwrite15 bl15 blb15 D15 latch wden CLK VDD vvdd VSS write_driver
-xsense0 bl0 blb0 sae clamp Q0 vvdd VSS sense_amp
-xsense1 bl1 blb1 sae clamp Q1 vvdd VSS sense_amp
-xsense2 bl2 blb2 sae clamp Q2 vvdd VSS sense_amp
-xsense3 bl3 blb3 sae clamp Q3 vvdd VSS sense_amp
-xsense4 bl4 blb4 sae clamp Q4 vvdd VSS sense_amp
-xsense5 bl5 blb5 sae clamp Q5 vvdd VSS sense_amp
-xsense6 bl6 blb6 sae clamp Q6 vvdd VSS sense_amp
-xsense7 bl7 blb7 sae clamp Q7 vvdd VSS sense_amp
-xsense8 bl8 blb8 sae clamp Q8 vvdd VSS sense_amp
-xsense9 bl9 blb9 sae clamp Q9 vvdd VSS sense_amp
-xsense10 bl10 blb10 sae clamp Q10 vvdd VSS sense_amp
-xsense11 bl11 blb11 sae clamp Q11 vvdd VSS sense_amp
-xsense12 bl12 blb12 sae clamp Q12 vvdd VSS sense_amp
-xsense13 bl13 blb13 sae clamp Q13 vvdd VSS sense_amp
-xsense14 bl14 blb14 sae clamp Q14 vvdd VSS sense_amp
-xsense15 bl15 blb15 sae clamp Q15 vvdd VSS sense_amp
+xsense0 bl0 blb0 sae clamp sensed0 vvdd VSS sense_amp
+xsense1 bl1 blb1 sae clamp sensed1 vvdd VSS sense_amp
+xsense2 bl2 blb2 sae clamp sensed2 vvdd VSS sense_amp
+xsense3 bl3 blb3 sae clamp sensed3 vvdd VSS sense_amp
+xsense4 bl4 blb4 sae clamp sensed4 vvdd VSS sense_amp
+xsense5 bl5 blb5 sae clamp sensed5 vvdd VSS sense_amp
+xsense6 bl6 blb6 sae clamp sensed6 vvdd VSS sense_amp
+xsense7 bl7 blb7 sae clamp sensed7 vvdd VSS sense_amp
+xsense8 bl8 blb8 sae clamp sensed8 vvdd VSS sense_amp
+xsense9 bl9 blb9 sae clamp sensed9 vvdd VSS sense_amp
+xsense10 bl10 blb10 sae clamp sensed10 vvdd VSS sense_amp
+xsense11 bl11 blb11 sae clamp sensed11 vvdd VSS sense_amp
+xsense12 bl12 blb12 sae clamp sensed12 vvdd VSS sense_amp
+xsense13 bl13 blb13 sae clamp sensed13 vvdd VSS sense_amp
+xsense14 bl14 blb14 sae clamp sensed14 vvdd VSS sense_amp
+xsense15 bl15 blb15 sae clamp sensed15 vvdd VSS sense_amp
+
+* OUTPUTS ON VIO
+xshift0 sensed0 clamp Q0 VIO VDD VSS level_shifter
+xshift1 sensed1 clamp Q1 VIO VDD VSS level_shifter
+xshift2 sensed2 clamp Q2 VIO VDD VSS level_shifter
+xshift3 sensed3 clamp Q3 VIO VDD VSS level_shifter
+xshift4 sensed4 clamp Q4 VIO VDD VSS level_shifter
+xshift5 sensed5 clamp Q5 VIO VDD VSS level_shifter
+xshift6 sensed6 clamp Q6 VIO VDD VSS level_shifter
+xshift7 sensed7 clamp Q7 VIO VDD VSS level_shifter
+xshift8 sensed8 clamp Q8 VIO VDD VSS level_shifter
+xshift9 sensed9 clamp Q9 VIO VDD VSS level_shifter
+xshift10 sensed10 clamp Q10 VIO VDD VSS level_shifter
+xshift11 sensed11 clamp Q11 VIO VDD VSS level_shifter
+xshift12 sensed12 clamp Q12 VIO VDD VSS level_shifter
+xshift13 sensed13 clamp Q13 VIO VDD VSS level_shifter
+xshift14 sensed14 clamp Q14 VIO VDD VSS level_shifter
+xshift15 sensed15 clamp Q15 VIO VDD VSS level_shifter
 .ends sram16x16

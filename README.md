@@ -15,7 +15,7 @@ This is a first cut. It reads and writes at typical, and every transistor row of
                   wl_clamp (CLAMP) ──────────┘            │ BL/BLB[15:0]
   CLK ─► precharge x16 on VDD ───────────────────────────┤
   D[15:0] ─► write_driver x16 (D latch, WDEN, CLK footer) ┤
-                                sense_amp x16 (SAE) ─────┴─► Q[15:0] (VDD level, 0 in sleep)
+                                sense_amp x16 (SAE) ─────┴─► level_shifter x16 ─► Q[15:0] (VIO level, 0 in sleep)
 ```
 
 ## Ports
@@ -24,15 +24,16 @@ This is a first cut. It reads and writes at typical, and every transistor row of
 |---|---|---|---|
 | VDD | supply | 0.45 to 0.55 V | array, precharge, header, always-on gates, clamps |
 | VSS | ground | | |
+| VIO | supply | 1.6 to 1.95 V | the output level shifters |
 | SLEEP | input | VIO | 1 cuts the header off and turns the clamps on |
 | CLK | input | VIO | high is the access phase (70% of the cycle), low is precharge |
 | WE | input | VIO | 1 writes D in the access phase |
-| SE | input | VIO | sense enable, held from the sense time to the end of the cycle |
+| SE | input | VIO | sense enable, raised on reads only from the sense time until just before CLK falls |
 | A[3:0] | input | VIO | word address, latched at CLK rise |
 | D[15:0] | input | VIO | write data, latched at CLK rise |
-| Q[15:0] | output | VDD | read data, held from one sense to the next, 0 in sleep |
+| Q[15:0] | output | VIO | read data, held from one sense to the next, 0 in sleep and during wake-up |
 
-VIO is the 1.6 to 1.95 V logic supply of the system that drives the macro, where the PDK's standard cells work. Every input ends on transistor gates. Q swings only to VVDD, so logic on VIO needs a level shifter to read it. A, D and WE may change at CLK fall. Sleep is entered and left with CLK low, and SE must be low from before SLEEP rises until the first read after wake-up. VIO must stay up through sleep, because the header is held off by SLEEP at the VIO level. Sensing must complete before CLK falls, since the precharge turns on at that edge.
+VIO is the 1.6 to 1.95 V logic supply of the system that drives the macro, where the PDK's standard cells work. Every input ends on transistor gates, and each Q is lifted from VVDD to VIO by a level shifter with no static current. A, D and WE may change at CLK fall. Sleep is entered and left with CLK low, and SE must be low from before SLEEP rises until the first read after wake-up. VIO must stay up through sleep, because the header is held off by SLEEP at the VIO level. Sensing must complete before CLK falls, since the precharge turns on at that edge.
 
 ## Results
 
