@@ -40,6 +40,10 @@ let start3 = 0
 let clock_to_line = 0
 let line_to_split = 0
 let split_level = 20m
+* A figure that the first pass never computes stays at -1, which fails its row.
+let wl_fall_ns = -1
+let wl_level_pct = -1
+let write_ns = -1
 tran 2n 10u 0 20n
 let half = 0.5*v(vdd)[0]
 let pin = 0.5*v(vio)[0]

@@ -198,3 +198,128 @@ This covers the precharge gated by CLK and SAE following SE.
      - low
      - The README requires SE low before SLEEP and until the first read, and the benches keep it so.
      - None. Listed.
+
+Review of the first cut
+-----------------------
+
+These are findings R12 to R26 of "Design review of the architecture", from the review of the first cut and of the revised plan. The fixes named here are in this cut, and the covering rows are run in every sign-off. Where a row is still unmet, it is on the pending list with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The pattern read each word straight after its own write, so the write's leftover split answered a weak read.
+     - high
+     - The pattern writes all 16 words before reading any, and in the walking 1 the lone 1 is read after a read of a word that holds 0 in its column. The power bench alternates two words of opposite data, and retention reads even and odd words in turn.
+     - The pattern row at every corner and the retention row.
+   * - R13
+     - A 20 mV split can't meet 200 ns at fs_cold.
+     - high
+     - Shared bitline contacts in the cell (68.7 fF for 16 cells), and a measured bitline sum of about 116 fF. The sense offset did not fall (sigma 4.85 mV), so the split stays at 20 mV, and development alone takes about 320 ns at fs_cold.
+     - The access row, the sense_offset row and the access budget table of the design notes. Open.
+   * - R14
+     - The decoder and latch path was too slow at sf_cold and ss_cold.
+     - high
+     - Not in this cut. The decoder and control still have every device at L = 0.5 um.
+     - The pattern, wake, access and clk_wordline rows at sf_cold. Open.
+   * - R15
+     - The input latches opened while a wordline was still up at fs_cold.
+     - high
+     - Not in this cut, as R14.
+     - The wl_unselected row. Open.
+   * - R16
+     - CI could not land on a 2-core machine.
+     - high
+     - One pattern run at tt at 0.45 V, a one-macro retention deck started from the decayed state, PWL sources in place of XSPICE sources and KLU in every macro deck.
+     - The CPU table of the design notes. Open.
+   * - R17
+     - The wordline sagged with VVDD.
+     - medium
+     - The header is 80 um and the droop row is held to 5%.
+     - The droop and wl_level rows.
+   * - R18
+     - The split was sampled one SAE edge early.
+     - medium
+     - SE is the AND of the read flag and a window that ends 20 ns before CLK falls, so SAE fires on reads only, and the split is sampled at the SAE rise of each read.
+     - The split row.
+   * - R19
+     - VIO was fixed at 1.8 V in every bench.
+     - medium
+     - vio is a corner parameter, and every deck drives its inputs and the level shifters from it.
+     - Every bench at every corner.
+   * - R20
+     - The write at fs_cold had no margin.
+     - high
+     - New write driver (94 ns to pull a bitline below 10% at fs_cold) and a cell swept with its pull-up. The cell flips in 1154 ns at fs_cold against 950 ns.
+     - The write_time row. Open.
+   * - R21
+     - The precharge drew more than the bitlines need.
+     - medium
+     - Not found in this cut. The power bench now prints the VDD current and the level shifters' VIO current apart.
+     - The power row.
+   * - R22
+     - The NMOS edges of the decoder were not budgeted at fs_cold.
+     - high
+     - Not in this cut, as R14.
+     - The clk_wordline row at every corner. Open.
+   * - R23
+     - A fixed periphery allowance could not hold the sense pair and the write driver.
+     - high
+     - The bitline budget is the measured sum of its parts (design notes).
+     - The access budget table and the access row at fs_cold.
+   * - R24
+     - Q at the VVDD level could not drive the system logic.
+     - high
+     - A level shifter per bit from VVDD to VIO and a VIO pin on the macro. Every bench loads Q with a kit inverter on VIO, and the sleep and power rows count the shifters' VIO current.
+     - The sense bench and every macro bench. Its clamp and its speed at the cold corners are open.
+   * - R25
+     - The wordline level and the droop budgets contradicted each other.
+     - medium
+     - The selected wordline must stay at 98% of VDD from 100 ns after its rise until the split is reached.
+     - The wl_level row.
+   * - R26
+     - At fs_cold the wordline, SAE and write edges outlast the cycle.
+     - high
+     - The write driver's edges are sized at fs_cold. The wordline and SAE edges are not in this cut, as R14.
+     - The wl_fall, wl_unselected and clk_wordline rows at fs_cold. Open.
+
+Review of the block changes of this cut
+---------------------------------------
+
+This covers the write driver pull-down, the sense amplifier output and the level shifter (doc/plan_changes.md, last three sections). The blocks were already drawn when the review ran, so this review came after the build and before the landing. The reviewer read only the specification, the plan and the changes, and showed each fault on its own decks with the kit's devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - CLAMP swings only to VDD, so a pfet_01v8 on VIO gated by it is never off (58 uA per um at fs_cold with CLAMP high). A shifter whose input complement is made on VVDD keeps Q at 1.59 V in sleep at fs_cold after reading a 1, and draws about 18 uA a bit from VIO at ff_hot.
+     - high
+     - Our shifter makes the input complement on VDD, and the sense amplifier's own clamp holds IN low in sleep, so a clamped IN gives Q = 0 by itself. The CLAMP-limited pull-up in the output stage is still ineffective, as the sense bench shows (Q at 1.03 V at fs_cold with IN forced high and CLAMP high). Open: the CLAMP NMOS belongs on the mirror's output node, where no PMOS fights it.
+     - The sense bench's clamp figure and the sleep row's VIO current. A bench that reads a 1 on every bit and then enters sleep from the awake state is not written yet (listed).
+   * - V2
+     - A pfet_01v8 at L = 0.15 um with 1.95 V across it leaks 30 nA per um at ff_hot by punch-through.
+     - medium
+     - Every pfet_01v8 on VIO in the shifter is drawn at L = 0.5 um or longer.
+     - The sleep row at ff_hot, which counts the shifters' VIO current.
+   * - V3
+     - The 16 pull-down gates of the write drivers draw 167 to 338 fC from VVDD at every write, more than a wordline, so a reservoir sized for the wordline alone droops 12 to 20% during a write.
+     - medium
+     - The header is widened to 80 um. The droop row is taken over the whole pattern, writes included.
+     - The droop row at every corner.
+   * - V4
+     - The plan gave two SE fall times (95% of the cycle, and 20 ns before CLK fall), and the keeper is cut while SAE is high.
+     - low
+     - The plan now gives one, just before CLK falls.
+     - The pattern bench's SE, the same in every deck.

@@ -146,7 +146,7 @@ def deck(corner, cells, mismatch=False, periphery=False):
         # Both blocks sit in their read state: WDEN low with the CLK footer on, and the precharge off.
         lines += [f".include {ROOT / 'spice' / 'write_driver.spice'}", f".include {ROOT / 'spice' / 'precharge.spice'}",
                   f"vio vio 0 {VIO}", f"vdriver driver 0 {ramp}", f"vprecharge precharge 0 {ramp}",
-                  "xdriver driver blb 0 0 0 vio vdd vdd 0 write_driver", "xprecharge precharge blb vio vdd precharge"]
+                  "xdriver driver blb 0 0 0 vio vio vdd vdd 0 write_driver", "xprecharge precharge blb vio vdd precharge"]
         currents += ["i(vdriver)", "i(vprecharge)"]
     if states:
         lines.append(".ic " + " ".join(states))
@@ -179,7 +179,7 @@ def column_deck(cells):
         bl, blb = f"bl{index}", f"blb{index}"
         lines += [text, f"cbl{index} {bl} 0 {WIRE_CAP}", f"cblb{index} {blb} 0 {WIRE_CAP}",
                   f"xpre{index} {bl} {blb} clk vdd precharge",
-                  f"xwrite{index} {bl} {blb} zero latch wden clk vdd vdd 0 write_driver",
+                  f"xwrite{index} {bl} {blb} zero latch wden clk clk vdd vdd 0 write_driver",
                   f"xsense{index} {bl} {blb} zero zero sensed{index} vdd 0 sense_amp"]
         for row in range(ROWS):
             cell = f"xm{index}_{row}"

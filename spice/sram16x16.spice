@@ -27,22 +27,22 @@ xprecharge12 bl12 blb12 CLK VDD precharge
 xprecharge13 bl13 blb13 CLK VDD precharge
 xprecharge14 bl14 blb14 CLK VDD precharge
 xprecharge15 bl15 blb15 CLK VDD precharge
-xwrite0 bl0 blb0 D0 latch wden CLK VDD vvdd VSS write_driver
-xwrite1 bl1 blb1 D1 latch wden CLK VDD vvdd VSS write_driver
-xwrite2 bl2 blb2 D2 latch wden CLK VDD vvdd VSS write_driver
-xwrite3 bl3 blb3 D3 latch wden CLK VDD vvdd VSS write_driver
-xwrite4 bl4 blb4 D4 latch wden CLK VDD vvdd VSS write_driver
-xwrite5 bl5 blb5 D5 latch wden CLK VDD vvdd VSS write_driver
-xwrite6 bl6 blb6 D6 latch wden CLK VDD vvdd VSS write_driver
-xwrite7 bl7 blb7 D7 latch wden CLK VDD vvdd VSS write_driver
-xwrite8 bl8 blb8 D8 latch wden CLK VDD vvdd VSS write_driver
-xwrite9 bl9 blb9 D9 latch wden CLK VDD vvdd VSS write_driver
-xwrite10 bl10 blb10 D10 latch wden CLK VDD vvdd VSS write_driver
-xwrite11 bl11 blb11 D11 latch wden CLK VDD vvdd VSS write_driver
-xwrite12 bl12 blb12 D12 latch wden CLK VDD vvdd VSS write_driver
-xwrite13 bl13 blb13 D13 latch wden CLK VDD vvdd VSS write_driver
-xwrite14 bl14 blb14 D14 latch wden CLK VDD vvdd VSS write_driver
-xwrite15 bl15 blb15 D15 latch wden CLK VDD vvdd VSS write_driver
+xwrite0 bl0 blb0 D0 latch wden CLK WE VDD vvdd VSS write_driver
+xwrite1 bl1 blb1 D1 latch wden CLK WE VDD vvdd VSS write_driver
+xwrite2 bl2 blb2 D2 latch wden CLK WE VDD vvdd VSS write_driver
+xwrite3 bl3 blb3 D3 latch wden CLK WE VDD vvdd VSS write_driver
+xwrite4 bl4 blb4 D4 latch wden CLK WE VDD vvdd VSS write_driver
+xwrite5 bl5 blb5 D5 latch wden CLK WE VDD vvdd VSS write_driver
+xwrite6 bl6 blb6 D6 latch wden CLK WE VDD vvdd VSS write_driver
+xwrite7 bl7 blb7 D7 latch wden CLK WE VDD vvdd VSS write_driver
+xwrite8 bl8 blb8 D8 latch wden CLK WE VDD vvdd VSS write_driver
+xwrite9 bl9 blb9 D9 latch wden CLK WE VDD vvdd VSS write_driver
+xwrite10 bl10 blb10 D10 latch wden CLK WE VDD vvdd VSS write_driver
+xwrite11 bl11 blb11 D11 latch wden CLK WE VDD vvdd VSS write_driver
+xwrite12 bl12 blb12 D12 latch wden CLK WE VDD vvdd VSS write_driver
+xwrite13 bl13 blb13 D13 latch wden CLK WE VDD vvdd VSS write_driver
+xwrite14 bl14 blb14 D14 latch wden CLK WE VDD vvdd VSS write_driver
+xwrite15 bl15 blb15 D15 latch wden CLK WE VDD vvdd VSS write_driver
 xsense0 bl0 blb0 sae clamp sensed0 vvdd VSS sense_amp
 xsense1 bl1 blb1 sae clamp sensed1 vvdd VSS sense_amp
 xsense2 bl2 blb2 sae clamp sensed2 vvdd VSS sense_amp

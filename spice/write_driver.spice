@@ -1,4 +1,4 @@
-.subckt write_driver BL BLB D LATCH WDEN CLK VDD VVDD VSS
+.subckt write_driver BL BLB D LATCH WDEN CLK WE VDD VVDD VSS
 * LATCH PHASE
 xlatch_p latch_n LATCH VVDD VVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W 1 leaks less at fs_cold than a narrower finger
 xlatch_n latch_n LATCH VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ four times the PMOS leakage at fs_cold
@@ -39,8 +39,13 @@ xpull_bl_a BL gate_bl foot VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.75 ad=2.32 a
 xpull_bl_b BL gate_bl foot VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.75 ad=2.32 as=4.64 pd=16.29 ps=32.58 $ L 0.75 gives the most lvt current per um at fs_cold
 xpull_blb_a BLB gate_blb foot VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.75 ad=2.32 as=4.64 pd=16.29 ps=32.58 $ as xpull_bl_a
 xpull_blb_b BLB gate_blb foot VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.75 ad=2.32 as=4.64 pd=16.29 ps=32.58 $ as xpull_bl_b
+* FOOTER
 * The precharge turns on at CLK fall, so the CLK pin itself ends the pull-down at that edge.
-xfoot foot CLK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate at the VIO swing, far stronger than the pull-down above
+* The WE pin in series keeps a read cycle from writing while WDEN and the pull-down gates are
+* still falling from the write before it, which takes longer than the precharge phase at the
+* cold corners.
+xfoot foot CLK foot_we VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gate at the VIO swing, far stronger than the pull-down above
+xfoot_we foot_we WE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xfoot
 
 * RESTORING PAIR
 * All of it sits on VDD, so no VVDD diffusion or well touches a bitline.

@@ -111,3 +111,118 @@ The pattern runs at tt twice (the rows pattern_tt and pattern) and once more at 
 - Failed: the retention bench at fs_cold read 288 of 512 bits wrong, 146 after the real sleep and 142 from the decayed state, although the pattern at fs_cold reads no error.
 - Cause: not found yet. Both runs read 16 words in a row after wake-up, where the pattern always reads the word it has just written, so a slow sense with a leftover split from the previous cycle is a suspect (the same hole as review finding P4).
 - Fix: none yet. The retention row is open.
+
+## Access budget at fs_cold
+
+The access path at fs_cold (0.45 V, 0 C), built from block figures measured in scratch benches of the cell, the write driver and the sense path. The development figures use the read current of one cell into a bitline held at VDD.
+
+| Quantity | First cut | This cut | Budget |
+|---|---|---|---|
+| Cell drains of 16 cells, shared bitline contacts | 86 fF (drawn whole) | 68.7 fF | |
+| Wire estimate | 10 fF | 10 fF | |
+| Write driver drains | | 22.1 fF | |
+| Precharge and equaliser drains | | 1.1 fF at W = 1, about 3 fF at W = 3 | |
+| Sense pair gate | | 12.5 fF | |
+| Bitline in all | about 120 fF | about 116 fF | |
+| Read current | 7.4 nA | 7.2 nA | |
+| Development per mV of split | | 15.9 ns (14.1 without the sense pair) | 11 ns |
+| Sense offset, 100 samples at tt | sigma 4.7 mV (30 samples) | mean -0.25 mV, sigma 4.85 mV | 3 mV |
+| Sense split (mean plus 4 sigma) | 20 mV | 20 mV (19.7 mV needed) | 12 mV |
+| Development to the sense split | over 300 ns | about 320 ns | 130 ns |
+| CLK to wordline | 561 ns | decoder unchanged in this cut | 150 ns |
+| SAE to Q on VIO | | 946 ns (SAE to the level shifter's output) | 30 ns |
+
+The development term alone is 320 ns against the 200 ns access row, and the sense split is set by the offset. A 12 mV split needs a sigma near 3 mV, and the sense path's sigma did not fall with the pair's area (6 um2 a side), which points at the arbiter and reset devices. The sense delay at fs_cold is set by the NMOS edges behind the pair, at about 19 nA per um for nfet_01v8_lvt at L = 0.5 um, and by the level shifter's output stage on VIO.
+
+## Write driver stack too slow at fs_cold
+
+- Failed: the write driver took a bitline below 10% of VDD only 558 ns after WDEN rose at fs_cold, with the full bitline load (scratch column bench).
+- Cause: the pull-down was two NMOS in series (WDEN, then data), each with 0.45 V of gate drive.
+- Fix: a NOR of the data and WDEN's complement drives one pull-down a side (two fingers of 16/0.75 lvt) above the CLK footer. The bitline now falls below 10% in 94 ns at fs_cold, 327 ns at sf_cold and 45 ns at tt.
+
+## Driver pull-down gate held up at fs_cold
+
+- Failed: with a W = 2 NMOS on the WDEN inverter, the pull-down gate had not fallen below 10% of VDD 1.2 us after WDEN fell.
+- Cause: the inverter's NMOS carries only about 19 nA per um at fs_cold into a 12 um2 gate.
+- Fix: W = 12, L = 0.75 on the inverter's NMOS and 3/0.75 in the NOR, which bring the gate below 45 mV within the precharge phase.
+
+## Write at fs_cold over its budget: attempts
+
+The write at fs_cold must complete within 950 ns of wordline rise (the 1.4 us access phase, 150 ns of CLK to wordline and 30% margin). Each attempt is a scratch column bench with the real write driver, precharge and sense amplifier.
+
+| Attempt | Change | Write at fs_cold | Read SNM, sf_cold |
+|---|---|---|---|
+| 1 | first cut, cell alone with BL forced to 0 | 1265 ns | 56.9 mV |
+| 2 | pass 6.5/0.75, pull-down 6.5/0.6, shared bitline contacts, new write driver | 1154 ns | 55.5 mV |
+
+The extended cell sweep (doc/cell_sweep.md) found no cell that writes within 950 ns while holding 55 mV of read SNM at sf_cold and 25 nA of array leakage at ff_hot. Any pull-up that gives the read SNM at sf_cold is strong at fs_cold, where it fights the slow pass device, and the flip is then the node capacitance over the net pass current. A single pull-up finger of 1/0.18 writes in 1051 ns with 55.5 mV but leaks 35 nA in 256 cells. The write still completes within the 1.4 us access phase, without the 30% margin.
+
+## Pull-up at L = 0.17 leaked too much
+
+- Failed: 256 cells with pull-ups of 1/0.17 drew 53 nA at ff_hot, 0.55 V.
+- Cause: each pfet_01v8 at that length leaks 188 pA off at ff_hot.
+- Fix: the pull-ups stay at two fingers of 1/0.19, and the array leaks 24.7 nA.
+
+## Sense latch slow at fs_cold
+
+- Failed: the first cut's Q rose over 100 ns after the arbiter had decided, at fs_cold.
+- Cause: hold_n was pulled by a W = 2 NMOS into about 20 fF of latch and output gates.
+- Fix: the arbiter drives Q through a set and a reset driver, with a keeper that SAE cuts.
+
+## Q drifted before sensing at fs_cold
+
+- Failed: Q rose before SAE at fs_cold.
+- Cause: an off pfet_01v8_lvt at L = 0.35 um leaks about 20 nA per um there, as much as an on lvt NMOS carries.
+- Fix: the keeper holds Q between senses with 4 um keeper NMOS.
+
+## Systematic sense offset
+
+- Failed: the offset was -3.4 mV at tt and -9 mV at ff_hot with no mismatch.
+- Cause: the dummy load sat on the wrong arbiter output, so the two outputs carried unequal gates.
+- Fix: the dummy PMOS sits on win_blb, and the offset without mismatch is below 0.6 mV.
+
+## Level shifter at VIO 1.6 V, cold
+
+- Failed: the level shifter's output took about 1 us to rise at fs_cold and ss_cold, and with CLAMP high its Q reached 1.03 V at fs_cold and 0.23 V at ss_cold with IN held high (sense bench).
+- Cause: the Wilson mirror's diode and pass devices need two pfet_01v8 thresholds in series, which leaves nA in the output branch at 1.6 V and 0 C. An lvt mirror instead drew 40 nA at ff_hot.
+- Fix: none yet. The sense_read rows at the cold corners and the level shifter's clamp are open.
+
+## hvt PMOS at L = 8 has no ss model
+
+- Failed: ngspice stopped with a fatal model check (Pclm below 0) for a pfet_01v8_hvt at L = 8 um in the ss section.
+- Fix: two devices of L = 4 um in series.
+
+## Precharge left a written bitline low at sf_cold
+
+- Failed: after a write at sf_cold a bitline recovered only to 341 mV of 450 by the next CLK rise (scratch column bench).
+- Cause: the W = 1 precharge PMOS carries about 120 nA at sf_cold, too little for about 100 fF in 600 ns.
+- Fix: pull-ups of W = 3 and an equaliser of W = 2. Their gates sit at the VIO swing of the CLK pin, so the width adds no leakage to a read.
+
+## Where the pattern's CPU time goes
+
+Trials on the first cut's pattern deck over its first 10 cycles (22 us) at tt, 0.45 V, with KLU, on this 8-core machine:
+
+| Inputs and setting | Time points | Newton iterations | CPU s |
+|---|---|---|---|
+| d_source and dac_bridge, 50 ns step cap | 2126 | 13127 | 178 |
+| the same, 200 ns step cap | 2033 | 13427 | 182 |
+| PWL sources, 50 ns step cap | 1180 | 7885 | 113 |
+| PWL sources, device bypass on | 1215 | 9059 | 113 |
+| PWL sources, gear integration | 1594 | 11326 | 162 |
+
+About three quarters of the analysis time is device evaluation (matrix load). The XSPICE sources force trtol to 1, which nearly doubles the time points, and an explicit `option trtol=7` does not undo it. Of the 1180 points with PWL sources, 438 are steps under 1 ns that restart after each breakpoint at the VIO edges, and 472 are 20 ns or longer.
+
+The change of sources moved figures on the first cut. Over the same 10 cycles (5 reads), d_source read no bit wrong, PWL sources with the default trtol read 24 wrong and with a 200 ns step cap 32 wrong, and PWL sources with trtol = 1 read none wrong, with split and droop figures within 0.1 mV and 0.01%. The first cut sensed these reads at a split of 1 to 2 mV, so its decisions hang on the step control. The comparison has to be repeated on a cut that senses at its 20 mV split before the default trtol can be trusted.
+
+## Decoder redesign not landed
+
+A decoder and control sized at the cold corners was tried in scratch benches and not landed, so the decoder and control of this cut are the first cut's. Its wordline load is 395 to 438 fF over the corners (16 cells and the 15 fF wire estimate), far above the 60 fF that the plan assumed.
+
+- Failed: with WLEN active low on the CLK pin, pass-gate row enables and group headers on the driver PMOS, CLK to wordline reached 20.7 ns at tt, 149 ns at fs_cold and 184 ns at sf_cold. At sf_cold and ss_cold the address and WE latches never took the new address within the 600 ns precharge phase, so every read after an address change selected the old row.
+- Cause: every address path runs at fs_cold NMOS strength and sf_cold PMOS strength. At fs_cold an off pfet_01v8_lvt at L = 0.35 um leaks 19.8 nA per um, more than an on nfet_01v8_lvt at L = 0.35 um drives (12.6 nA per um), so static gates need NMOS several times wider than their PMOS, and those wide gates are slow to turn at sf_cold. Note that nfet_01v8_lvt carries more at L = 0.5 um (18.7 nA per um at fs_cold) than at 0.35 um or 0.15 um (2.4 nA per um).
+- Fix: none yet. The pass-gate row enable and the WLEN polarity are changes to the plan, which need their own review before they are built.
+
+Failures met in those trials, for the next attempt:
+- The address latch lost its state while closed at fs_cold, since its off input PMOS (8 nA) out-leaked the stacked keeper NMOS (about 4 nA). A wider keeper NMOS and a keeper PMOS at L = 0.5 um fixed it.
+- Predecode outputs stuck near 0.36 V at fs_cold behind a 2-high stack of 1 um NMOS against two off lvt PMOS. Predecode NMOS of 12 um fixed it.
+- A wordline was held at 75 mV at fs_cold with a 60 um driver PMOS against a 90 um pull-down, so the driver PMOS went back to 40 um.

@@ -37,7 +37,7 @@ The precharge devices take CLK itself as their gate signal (PRE_N is the CLK pin
 
 Sleep is entered and held with CLK low, so the precharge stays on and the bitlines stay at VDD through sleep and wake-up, as before. The NOR of PRE and SLEEP in the header and the PRE output of the control block are dropped. Precharge now turns on at CLK fall, while the wordline is still falling. So that the precharge and a write driver never fight, the write driver gets a CLK port, and its pull-down stack ends in a footer NMOS gated by the CLK pin, which releases the bitline at the same edge.
 
-SAE follows SE through two inverters. The system raises SE on reads only and holds it to 95% of the cycle. The equaliser collapses the split at CLK fall, so the sense latch must still decide within the access phase.
+SAE follows SE through two inverters. The system raises SE on reads only and drops it just before CLK falls (see the cycle below). The equaliser collapses the split at CLK fall, so the sense latch must still decide within the access phase.
 
 The input latches open as soon as WLEN has fallen after CLK fall, rather than after a fixed delay. With WLEN low no wordline can rise, and the CLK footer has already released the write drivers.
 
@@ -49,11 +49,13 @@ The CLAMP NAND must not see a drooping VVDD as a low input. Its VVDD input drive
 
 ## Cycle, pattern and retention
 
-The benches at 0.45 V and 0.40 V use one cycle of 2 us, with CLK high for 1.2 us and low for 0.8 us. At 0.45 V a single lvt gate takes 20 to 70 ns at the cold corners, and the input latches, the predecoder and the precharge must all settle in the low phase. The power bench keeps the specification's 1 MHz at tt and 0.5 V, with CLK high for half the cycle, and checks its reads too. The pattern bench writes each word and reads it in the very next cycle, so a cell that was only partly written is read before its pull-up can finish the job:
-1. For every word: write the checkerboard, read it, write the inverse, read it (64 accesses).
-2. Clear every word of column 0 (16 writes of 0x0000), then walk a lone 1 down that column: write it into word r, read word r, write 0x0000 back into word r (48 accesses).
+The benches at 0.45 V and 0.40 V use one cycle of 2 us, with CLK high for 1.4 us (70%) and low for 0.6 us. The power bench keeps the specification's 1 MHz at tt and 0.5 V, with CLK high for 0.7 us. SE rises a fixed delay after CLK rise on reads only and falls 20 ns before CLK falls, where the next cycle's inputs change, so no write cycle sees a sliver of SE.
 
-The retention row counts the errors of two runs: one that writes every word, sleeps for real and reads every word after wake-up, and one that starts from the decayed state of a long sleep by .ic with all 16 words loaded, wakes and reads every word. The wake bench records the peak of every wordline during wake-up, held to 50 mV by a project row.
+No read follows the write or read of its own data:
+1. Write the checkerboard into all 16 words, then read all 16. Do the same with the inverse (64 accesses).
+2. Clear every word (16 writes of 0x0000), then walk a lone 1 down column 0. In each step we write 0x0001 into word r, read word r + 1 (which holds 0), read word r and write 0x0000 back (64 accesses).
+
+The retention bench is one macro. It starts from the decayed state of a long sleep by .ic, with every node behind the header at 0 V and the cells holding the stored words, keeps SLEEP high for 5.4 us, wakes and reads every word back in an order that alternates even and odd words, so every bitline flips from one read to the next. The words and the inputs of every bench come from bench/vectors.py as PWL sources, which keeps ngspice's default step control (an XSPICE source would force trtol to 1).
 
 ## Controller
 
@@ -62,3 +64,19 @@ The controller sram_ctrl (not built yet) runs on VIO with the kit's cells. Its o
 ## Bitcell pull-up
 
 The pull-up pfet_01v8 is drawn shorter than the NMOS devices, though still longer than minimum. This device's threshold rises steeply with L, and its on-current at sf_cold falls from 11 pA per um at L = 0.25 um to 0.04 pA per um at L = 1 um. A partly written node must be pulled up within a precharge phase, so the pull-up L comes from the sweep of cell L with write and read-after-write in view.
+
+## Write driver pull-down
+
+The plan's pull-down stack puts the WDEN and data devices in series, each with 0.45 V of gate drive. At fs_cold that stack took 558 ns to pull a bitline below 10% of VDD. Each side now has one wide lvt pull-down above the CLK footer, whose gate is a NOR of the data and WDEN's complement on VVDD. The NOR sits off the bitline, so the bitline sees one drain a side, and a read still sees no path from BL to BLB.
+
+## Sense amplifier output
+
+The set-reset latch behind the arbiter took over 100 ns to turn at fs_cold. The arbiter's two outputs now drive Q directly through a set and a reset driver. A keeper holds Q between senses and is cut while SAE is high, so it never fights a decision. CLAMP still forces Q low.
+
+## Level shifter
+
+Each Q is lifted from VVDD to VIO by a current-mirror shifter. IN and its complement sink current from a pfet_01v8 Wilson mirror on VIO, so no PMOS on VIO fights a pull-down of 0.45 V gate drive, and the mirror carries current only while the output moves. An output stage with a skewed threshold drives Q, and CLAMP holds Q low through a pull-up that it also limits.
+
+## WE in the write driver's footer
+
+The write driver gets the WE pin as a port, on an NMOS in series with its CLK footer. WDEN carries about 1.6 pF of write-driver gates, and its fall after a write outlasts the 600 ns precharge phase at the cold corners and even at tt with the first cut's control, so the pull-down gates can still be high when the next CLK rises. With WE in the footer, a read cycle can't pull a bitline whatever WDEN is doing. WE changes only at CLK fall, when the CLK device is already turning off, and both footer gates swing to VIO.
