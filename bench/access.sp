@@ -116,8 +116,12 @@ if split3 - line3 gt line_to_split
 end
 
 * WORDLINE LEVEL AND FALL
-* The selected line's lowest level from 100 ns after its rise until the split is reached.
+* The selected line's lowest level from 100 ns after its rise until the split is reached, or
+* from halfway to the split where it is reached sooner.
 let settle = line2 + 100n
+if split2 - line2 lt 200n
+  let settle = line2 + 0.5*(split2 - line2)
+end
 meas tran level2 min v(xdut.wl5) from=$&settle to=$&split2
 let wl_level_pct = level2/v(vdd)[0]*100
 let wl_fall_ns = (low2 - fall2)*1e9

@@ -323,3 +323,33 @@ This covers the write driver pull-down, the sense amplifier output and the level
      - low
      - The plan now gives one, just before CLK falls.
      - The pattern bench's SE, the same in every deck.
+
+Review of the WE footer
+-----------------------
+
+This covers the WE pin in the write driver's footer (doc/plan_changes.md, last section). The change was built and tested in the access bench before the review ran, so this review also came after the build and before the landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - In a read after a write at fs_cold, a pull-down gate still high from the write falls after CLK rises, and its gate-to-drain charge kicks one bitline by 7 to 36 mV (pull-down of 10 to 60 um), with the precharge off. The footer stops the pull, not the kick.
+     - high
+     - Open. WE's complement as a third NOR input would drop the gates at CLK fall, inside the precharge phase.
+     - Listed. A write-then-read step whose read-cycle D is the inverse of the read data, and a row on the pull-down gates before CLK rise, are not written yet.
+   * - W2
+     - With the gate held high through the read, the pull-down charges its source node from the high bitline and takes 27% of a 12 mV split.
+     - medium
+     - Open, as W1.
+     - As W1.
+   * - W3
+     - In sleep at ff_hot each bitline leaks 0.26 nA into its driver stack with WE low and 0.48 nA with WE high, and nothing set WE's level in sleep.
+     - low
+     - WE is held low from before SLEEP rises until the first access after wake-up, as SE is. The README says so and the sleep bench holds WE low.
+     - The sleep row at ff_hot.

@@ -77,6 +77,7 @@ The power row (at most 1 uW at tt, 0.5 V, 1 MHz) is not met. Each attempt is a p
 | 1 | precharge gated by the CLK pin, write driver footer on CLK | 2.00 uW |
 | 2 | data select devices of the write driver cut from 16 to 3 um2 of gate | 1.85 uW |
 | 3 | SE raised on reads only, chosen cell, buffered wordline path | 1.87 uW |
+| 4 | this cut: level shifters on VIO, new write driver and sense amplifier, WE in the footer (whole run of commit b66ecf8) | 2.46 uW, of which 2.0 uW from VDD (4.0 uA) and 0.46 uW from VIO (253 nA) |
 
 A split of the supplies in a scratch copy of the run gave 1.3 uA into the precharge, 1.0 uA into the sense amplifiers, 0.6 uA into the control block, 0.4 uA into the write drivers' VVDD side, 0.3 uA into the decoder and 0.15 uA into the array. The precharge current is more than the written bitlines alone need, and its cause is not found yet.
 
@@ -84,27 +85,13 @@ A split of the supplies in a scratch copy of the run gave 1.3 uA into the precha
 
 - Failed: the pattern's smallest split at SE reads 0.7 to 13 mV at corners with no read error.
 - Cause: a bench fault. The system's SE is the AND of a pulse held to 95% of the cycle and the read flag, and the read flag of the next cycle rises at CLK fall while the pulse of a write cycle is still high. So SAE fires once in the precharge phase before a read, and the split is sampled one SAE edge early.
-- Fix: not made yet. The split row is open with this reason.
+- Fix: SE is now the AND of the read flag and a window that ends 20 ns before CLK falls, where the read flag of the next cycle changes, so SAE fires on reads only.
 
 ## Late wordline at sf_cold and ss_cold
 
 - Failed: the pattern at sf_cold and ss_cold reads 368 of 768 bits wrong, with no split at SE, and no read passes within 2 us of wake-up there. At fs_cold a second wordline reaches 447 mV, although no bit is read wrong.
 - Cause: not pinned down yet. The access bench found no wordline edge at ss_cold within its window, which points at the decoder and latch path, whose every stage takes 50 to 300 ns at the cold corners.
 - Fix: none yet. The pattern, wake, retention, access and wl_unselected rows are open.
-
-## CPU time of each bench
-
-From the whole `signoff run` of `.ci/run` on a clean clone, 8 cores shared by every run at once, as the CPU minutes that each ngspice process had used (ps).
-
-| Bench | tt | ss_cold | ff_hot | sf_cold | fs_cold |
-|---|---|---|---|---|---|
-| pattern (256 us, 128 accesses) | 54 | 40 | 50 | 40 | 50 |
-| access (two runs of 12.5 us) | 10 | 8 | 9 | 9 | 9 |
-| wake (bisection, up to 6 runs) | 10 | 4 | 9 | 4 | 9 |
-| retention (90 us, two macros) | stopped | stopped | stopped | over 40 | over 40 |
-| snm (one run) | 0.05 | 0.05 | 0.05 | 0.05 | 0.05 |
-
-The pattern runs at tt twice (the rows pattern_tt and pattern) and once more at 0.40 V. Each retention run holds 4.6 GB, and with other runs beside it the kernel's OOM killer stopped it at tt, ss_cold and ff_hot (marked stopped); the others were still running after 40 CPU minutes. The configuration now caps it at 30 minutes so that CI stays within its limit. The sleep and power benches take about 3 CPU minutes each at their one corner, and the 100 mismatch samples of snm about 4 minutes in all. Most of each run's first 90 s go into expanding the kit's device subcircuits.
 
 ## Retention reads fail at fs_cold
 
@@ -226,3 +213,32 @@ Failures met in those trials, for the next attempt:
 - The address latch lost its state while closed at fs_cold, since its off input PMOS (8 nA) out-leaked the stacked keeper NMOS (about 4 nA). A wider keeper NMOS and a keeper PMOS at L = 0.5 um fixed it.
 - Predecode outputs stuck near 0.36 V at fs_cold behind a 2-high stack of 1 um NMOS against two off lvt PMOS. Predecode NMOS of 12 um fixed it.
 - A wordline was held at 75 mV at fs_cold with a 60 um driver PMOS against a 90 um pull-down, so the driver PMOS went back to 40 um.
+
+## Reads wrote the previous write's data
+
+- Failed: the first whole run of this cut read 48 of 1024 bits wrong in the pattern at tt and 64 in the power run, where the first cut had read none. In the access bench at tt the read of word 5 in cycle 2 wrote it to 0.
+- Cause: WDEN carries about 1.6 pF of write-driver gates, and the first cut's control pulls it down through an NMOS of W = 2, so WDEN and the pull-down gates were still high when the next CLK rose. The CLK footer then let the driver pull BL0 low in a read cycle. The first cut's pattern had hidden this, because it read each word right after writing the same data into it.
+- Fix: the WE pin sits in the write driver's footer, in series with the CLK device, so a read cycle can't pull a bitline. The power run at tt then read every bit right, and the access bench at tt measured 380 ns. WDEN's slow fall is still a fault of the control, with the rest of the decoder path.
+
+## Access figures lost between passes
+
+- Failed: the access bench printed no write time, wordline fall or wordline level.
+- Cause: vectors made after the first analysis live in that analysis's plot, which the reset for the second pass leaves behind.
+- Fix: they are declared before the first analysis at -1, so a figure that is never computed fails its row.
+
+## CPU time of each bench
+
+From the first whole `signoff run` of this cut, made by `.ci/run` on a clean clone of commit 0a5b0cb with an empty HOME, 8 cores. The whole run took 14960 s of user time and 118 s of system time (251 CPU minutes, `/usr/bin/time -v`) and 37.7 minutes of wall time, with at most 2.5 GB in one process. The table gives the minutes from each run's deck to its log, one ngspice process a core, which is close to its CPU time.
+
+| Bench | tt | ss_cold | ff_hot | sf_cold | fs_cold |
+|---|---|---|---|---|---|
+| pattern (290 us, 144 accesses), 0.45 V | 29.4 | 19.4 | 28.7 | 20.4 | 29.7 |
+| pattern, 0.40 V | 23.3 | | | | |
+| access (two runs of 10 us) | 3.8 | 3.5 | 3.3 | 2.9 | 2.7 |
+| wake (bisection, up to 6 runs) | 15.8 | 3.0 | 10.4 | 2.4 | 10.6 |
+| retention (40 us) | 5.2 | 3.4 | 5.2 | 3.5 | 4.3 |
+| sense, one run | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 |
+
+Mismatch samples: the sense bench's 30 at tt took 10.4 minutes and its 10 at fs_cold 3.6, and the snm bench's 100 at tt took 3.4. The sleep run at ff_hot took 4.0 minutes and the power run 2.2, and the planted fault's sleep run 5.2 (314 s). The pattern runs take 151 of the 251 minutes. The wake runs at tt, ff_hot and fs_cold pass their reads early, so their bisection runs all six trials. The 200-minute budget is missed by about a quarter, and the pattern must come down to about 20 minutes a run to meet it.
+
+The second whole run, of commit b66ecf8 (WE in the footer), took 15474 s of user time and 121 s of system time (260 CPU minutes) and 36.0 minutes of wall time. Its run times lie within 2.6 minutes of the table's (the pattern took 27.1 minutes at fs_cold and 25.4 at 0.40 V), and its planted-fault run took 194 s. `make` runs the pattern at tt once, which took 28.9 and 29.4 minutes inside the two whole runs. It was not timed alone.
