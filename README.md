@@ -64,7 +64,7 @@ All figures are schematic, since the array is not drawn yet. They come from the 
 | sense_read (project): 0 errors at the 20 mV split | one of two reads wrong | ss_cold, sf_cold, fs_cold | open |
 | sense_read_mismatch (project): 0 errors, fs_cold | one of two reads wrong in every sample | fs_cold | open |
 
-The planted fault (one header finger on SLEEP_N) was caught by sleep_leakage (16.9 uA). The model, logic and flow rows have no bench yet, because the model and the controller are not built. The whole run took 260 CPU minutes (user plus system) and 36 minutes on 8 cores, against a budget of 200 CPU minutes.
+The planted fault (one header finger on SLEEP_N) was caught by sleep_leakage (16.9 uA). The model, logic and flow rows have no bench yet, because the model and the controller are not built. That run took 260 CPU minutes (user plus system) and 36 minutes on 8 cores, against a budget of 200 CPU minutes. The whole run of the landing commit 2e3a299 took 227 CPU minutes and 31 minutes, ended SIGNOFF OPEN, and gave wl_level 98.4% at ff_hot.
 
 ## Commands
 

@@ -242,3 +242,5 @@ From the first whole `signoff run` of this cut, made by `.ci/run` on a clean clo
 Mismatch samples: the sense bench's 30 at tt took 10.4 minutes and its 10 at fs_cold 3.6, and the snm bench's 100 at tt took 3.4. The sleep run at ff_hot took 4.0 minutes and the power run 2.2, and the planted fault's sleep run 5.2 (314 s). The pattern runs take 151 of the 251 minutes. The wake runs at tt, ff_hot and fs_cold pass their reads early, so their bisection runs all six trials. The 200-minute budget is missed by about a quarter, and the pattern must come down to about 20 minutes a run to meet it.
 
 The second whole run, of commit b66ecf8 (WE in the footer), took 15474 s of user time and 121 s of system time (260 CPU minutes) and 36.0 minutes of wall time. Its run times lie within 2.6 minutes of the table's (the pattern took 27.1 minutes at fs_cold and 25.4 at 0.40 V), and its planted-fault run took 194 s. `make` runs the pattern at tt once, which took 28.9 and 29.4 minutes inside the two whole runs. It was not timed alone.
+
+The third whole run, of commit 2e3a299 (the landing), took 13531 s of user time and 114 s of system time (227 CPU minutes) and 30.9 minutes of wall time, and ended SIGNOFF OPEN.
