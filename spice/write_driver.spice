@@ -20,7 +20,7 @@ xkeep_n1 keep_n data VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.
 
 * PULL-DOWN GATES
 * One NOR a side folds WDEN and the data into the gate of a single pull-down, so the bitline
-* discharges through one device at the VVDD gate level and the CLK footer, not through two.
+* discharges through one device at the VVDD gate level and the footer, not through two.
 xwden_p wden_n WDEN VVDD VVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, only releases the gates after a write
 xwden_n wden_n WDEN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ its fall starts the write at fs_cold, so wide
 xgate_bl_pd gate_bl_mid data VVDD VVDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ static gate, so wide for the rise at sf_cold

@@ -226,6 +226,12 @@ Failures met in those trials, for the next attempt:
 - Cause: vectors made after the first analysis live in that analysis's plot, which the reset for the second pass leaves behind.
 - Fix: they are declared before the first analysis at -1, so a figure that is never computed fails its row.
 
+## Wordline level window empty at ff_hot
+
+- Failed: the access bench printed a wordline level of 0 at ff_hot in the second whole run.
+- Cause: the split is reached 25 ns after the wordline there, before the window that starts 100 ns after the wordline rises, so the window was empty.
+- Fix: where the split comes within 200 ns, the window starts halfway to it. The access bench alone at ff_hot, and the whole run of commit 2e3a299, then gave 98.4%.
+
 ## CPU time of each bench
 
 From the first whole `signoff run` of this cut, made by `.ci/run` on a clean clone of commit 0a5b0cb with an empty HOME, 8 cores. The whole run took 14960 s of user time and 118 s of system time (251 CPU minutes, `/usr/bin/time -v`) and 37.7 minutes of wall time, with at most 2.5 GB in one process. The table gives the minutes from each run's deck to its log, one ngspice process a core, which is close to its CPU time.
