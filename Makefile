@@ -1,7 +1,10 @@
 CONFIG := signoff/sram16x16.toml
 PYTHON ?= python3
 
-.PHONY: all pattern test measure-tests signoff pending sweep-l device-currents vectors
+# Six macro runs at once stay within 24 GB (about 2.8 GB each); eight were killed for memory.
+JOBS ?= 6
+
+.PHONY: all pattern test measure-tests signoff pending sweep-l device-currents vectors crossings
 
 all: pattern
 
@@ -18,7 +21,7 @@ measure-tests:
 
 signoff:
 	mkdir -p build
-	/usr/bin/time -v signoff run $(CONFIG) 2> build/signoff_time.txt || { cat build/signoff_time.txt >&2; exit 1; }
+	/usr/bin/time -v signoff run $(CONFIG) -j $(JOBS) 2> build/signoff_time.txt || { cat build/signoff_time.txt >&2; exit 1; }
 	@grep -E 'User time|System time|Elapsed|Maximum resident' build/signoff_time.txt
 
 pending:
@@ -31,6 +34,13 @@ sweep-l:
 
 device-currents:
 	$(PYTHON) measure/device_currents.py doc/device_currents.md
+
+# CROSSINGS
+# The column read and the access bench at VIO and passives set against the transistor corner.
+CROSSINGS := ff_hot_vio_low,ss_cold_vio_high,ss_cold_passives_low,ff_hot_passives_high
+
+crossings:
+	signoff sim bench/crossings.toml sense access --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings
 
 # GENERATED INPUTS
 vectors:

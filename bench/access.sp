@@ -21,7 +21,7 @@ vio vio 0 {vio}
 .include $ROOT/tests/cases/access_sources.spice
 
 * SE ON READS ONLY
-vsense sense 0 pulse(0 {vio} {start + se_delay} 2n 2n {high - se_delay - 20n} {period})
+vsense sense 0 pulse(0 {vio} {start + se_delay} 10n 10n {high - se_delay - 20n} {period})
 xse sense read_src 0 0 vio vio se_src sky130_fd_sc_hd__and2_1
 
 * WRITTEN CELLS
@@ -29,10 +29,15 @@ xse sense read_src 0 0 vio vio se_src sky130_fd_sc_hd__and2_1
 .ic v(xdut.xarray.xrow5.xcell0.q)=0 v(xdut.xarray.xrow5.xcell0.qb)={vdd} v(xdut.xarray.xrow5.xcell15.q)=0 v(xdut.xarray.xrow5.xcell15.qb)={vdd}
 .ic v(xdut.xarray.xrow10.xcell0.q)={vdd} v(xdut.xarray.xrow10.xcell0.qb)=0 v(xdut.xarray.xrow10.xcell15.q)={vdd} v(xdut.xarray.xrow10.xcell15.qb)=0
 
+* OUTPUTS
+* Q starts at 0, so the read of ones in the third cycle raises it whatever state the operating
+* point leaves in the sense latches.
+.ic v(xdut.sensed0)=0 v(xdut.sensed15)=0 v(xdut.xshift0.state)=0 v(xdut.xshift15.state)=0 v(q0)=0 v(q15)=0
+
 .control
 set num_threads=1
 option klu
-save vdd vio q0 q15 xdut.wl5 xdut.wl10 xdut.bl0 xdut.blb0 xdut.bl15 xdut.blb15 xdut.sae se_pin clk_pin xdut.xarray.xrow5.xcell0.q xdut.xarray.xrow5.xcell0.qb xdut.xarray.xrow5.xcell15.q xdut.xarray.xrow5.xcell15.qb xdut.xarray.xrow10.xcell0.q xdut.xarray.xrow10.xcell0.qb xdut.xarray.xrow10.xcell15.q xdut.xarray.xrow10.xcell15.qb
+save vdd vio q0 q15 xdut.wl5 xdut.wl10 xdut.bl0 xdut.blb0 xdut.bl15 xdut.blb15 se_pin clk_pin xdut.xarray.xrow5.xcell0.q xdut.xarray.xrow5.xcell0.qb xdut.xarray.xrow5.xcell15.q xdut.xarray.xrow5.xcell15.qb xdut.xarray.xrow10.xcell0.q xdut.xarray.xrow10.xcell0.qb xdut.xarray.xrow10.xcell15.q xdut.xarray.xrow10.xcell15.qb
 * Values carried into the second run live in the const plot, declared before the first analysis.
 let timing = 0
 let start2 = 0
@@ -89,8 +94,6 @@ meas tran split2a when ones_a=$&split_level rise=1 from=$&line2
 meas tran split2b when ones_b=$&split_level rise=1 from=$&line2
 meas tran split3a when zeros_a=$&split_level rise=1 from=$&line3
 meas tran split3b when zeros_b=$&split_level rise=1 from=$&line3
-meas tran enable3 when v(se_pin)=$&pin rise=2
-meas tran sense3 when v(xdut.sae)=$&half rise=2
 let start2 = clock2
 let start3 = clock3
 let split2 = split2a
@@ -101,7 +104,6 @@ let split3 = split3a
 if split3b gt split3
   let split3 = split3b
 end
-let lag = sense3 - enable3
 let clock_to_split = split2 - clock2
 if split3 - clock3 gt clock_to_split
   let clock_to_split = split3 - clock3
@@ -128,7 +130,7 @@ let wl_fall_ns = (low2 - fall2)*1e9
 let write_ns = write_time*1e9
 
 * SECOND PASS: SENSE AT THE SPLIT
-let timing = clock_to_split - lag
+let timing = clock_to_split
 alterparam se_delay = $&timing
 reset
 tran 2n 10u 0 20n

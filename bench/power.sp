@@ -21,13 +21,13 @@ vio vio 0 {vio}
 * SE ON READS ONLY
 * The window ends 20 ns before CLK falls, where the read flag of the next cycle changes, so no
 * write cycle ever sees a sliver of SE.
-vsense sense 0 pulse(0 {vio} {start + se_delay} 2n 2n {high - se_delay - 20n} {period})
+vsense sense 0 pulse(0 {vio} {start + se_delay} 10n 10n {high - se_delay - 20n} {period})
 xse sense read_src 0 0 vio vio se_src sky130_fd_sc_hd__and2_1
 
 .control
 set num_threads=1
 option klu
-save i(vdd) i(vmacro_vio) q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 check expect0 expect1 expect2 expect3 expect4 expect5 expect6 expect7 expect8 expect9 expect10 expect11 expect12 expect13 expect14 expect15 xdut.bl0 xdut.blb0 xdut.bl1 xdut.blb1 xdut.bl2 xdut.blb2 xdut.bl3 xdut.blb3 xdut.bl4 xdut.blb4 xdut.bl5 xdut.blb5 xdut.bl6 xdut.blb6 xdut.bl7 xdut.blb7 xdut.bl8 xdut.blb8 xdut.bl9 xdut.blb9 xdut.bl10 xdut.blb10 xdut.bl11 xdut.blb11 xdut.bl12 xdut.blb12 xdut.bl13 xdut.blb13 xdut.bl14 xdut.blb14 xdut.bl15 xdut.blb15 xdut.sae xdut.vvdd vdd vio
+save i(vdd) i(vio) i(vmacro_vio) q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 check expect0 expect1 expect2 expect3 expect4 expect5 expect6 expect7 expect8 expect9 expect10 expect11 expect12 expect13 expect14 expect15 xdut.bl0 xdut.blb0 xdut.bl1 xdut.blb1 xdut.bl2 xdut.blb2 xdut.bl3 xdut.blb3 xdut.bl4 xdut.blb4 xdut.bl5 xdut.blb5 xdut.bl6 xdut.blb6 xdut.bl7 xdut.blb7 xdut.bl8 xdut.blb8 xdut.bl9 xdut.blb9 xdut.bl10 xdut.blb10 xdut.bl11 xdut.blb11 xdut.bl12 xdut.blb12 xdut.bl13 xdut.blb13 xdut.bl14 xdut.blb14 xdut.bl15 xdut.blb15 se_pin xdut.vvdd vdd vio
 tran 10n 12u 0 50n
 
 * POWER
@@ -38,10 +38,14 @@ let power_uw = -(core*v(vdd)[0] + outputs*v(vio)[0])*1e6
 let core_ua = -core*1e6
 let vio_na = -outputs*1e9
 
+* SYSTEM DRIVE
+* The kit buffers and loads on VIO charge the macro's pins, apart from the macro's own VIO.
+meas tran system avg i(vio) from=4u to=12u
+let system_uw = -(system - outputs)*v(vio)[0]*1e6
+
 * ERRORS AND SPLIT AT SENSE
 * Q is on VIO, and each read is judged late in its precharge phase, where Q holds.
 let half = 0.5*v(vio)[0]
-let middle = 0.5*v(vdd)[0]
 let errors = 0
 let reads = 0
 let smallest = 1
@@ -52,7 +56,7 @@ while cycle lt 10
   if judged gt 0.5
     let reads = reads + 1
     let fire = reads
-    meas tran sensed when v(xdut.sae)=$&middle rise=$&fire
+    meas tran sensed when v(se_pin)=$&half rise=$&fire
     foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       meas tran got find v(q$bit) at=$&sample
       meas tran wanted find v(expect$bit) at=$&sample
@@ -76,6 +80,7 @@ let split_mv = smallest*1000
 echo "power_uw = $&power_uw"
 echo "core_ua = $&core_ua"
 echo "vio_na = $&vio_na"
+echo "system_uw = $&system_uw"
 echo "errors = $&errors"
 echo "reads = $&reads"
 echo "split_mv = $&split_mv"

@@ -14,7 +14,6 @@ Sense amplifier and level shifter on one column at a set bitline split
 * SUPPLIES
 vdd vdd 0 {vdd}
 vvdd vvdd 0 {vdd}
-vvdd_ctrl vvdd_ctrl 0 {vdd}
 vio vio 0 {vio}
 vio_sys vio_sys 0 {vio}
 vio_clamp vio_clamp 0 {vio}
@@ -54,20 +53,17 @@ xpre_bl bl pre_n ref_bl vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.
 xpre_blb blb pre_n ref_blb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SENSE ENABLE
-* SE through a kit buffer, two inverters as in ctrl and the SAE load of the other 15 columns. The
-* inverters are sized for the SAE budgets (rise at sf_cold, fall within 150 ns at fs_cold), not copied.
+* SAE is the SE pin itself, from a kit buffer on VIO. The other 15 columns' amplifiers load it
+* with their SAE pins, 12.6 to 14 fF each (sae_cin_ff at the cold corners and ff_hot), which a
+* capacitor stands for, since 15 amplifiers tripled the time of every run.
 vse se_src 0 pwl(0 0 170n 0 172n {vio} 770n {vio} 772n 0 {period + 170n} 0 {period + 172n} {vio} {period + 770n} {vio} {period + 772n} 0)
-xbuf_se se_src vss vss vio_sys vio_sys se_pin sky130_fd_sc_hd__buf_2
-xse_in_n se_n se_pin vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xse_in_p se_n se_pin vvdd_ctrl vvdd_ctrl sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsae_n sae se_n vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsae_p sae se_n vvdd_ctrl vvdd_ctrl sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-csae_others sae vss 160f $ 15 SAE pins of 10.5 to 12 fF, from sae_cin_ff
+xbuf_se se_src vss vss vio_sys vio_sys sae sky130_fd_sc_hd__buf_2
+csae_others sae vss 210f
 
 * CLAMP
 * CLAMP starts high, as the header holds it through wake-up, which resets the latch to Q = 0.
 vclamp clamp_in 0 pwl(0 0 20n 0 22n {vdd})
-xclamp_n clamp clamp_in vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclamp_n clamp clamp_in vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the header's two W 16 NMOS in series
 xclamp_p clamp clamp_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * UNDER TEST
@@ -76,10 +72,10 @@ xshift q_sense clamp q vio vdd vss level_shifter
 xload q vss vss vio_sys vio_sys q_load sky130_fd_sc_hd__inv_1
 
 * INPUT LOAD
-* A second sense amplifier, idle, whose BL steps by 10 mV and then whose SAE rises, for the charge at each pin.
+* A second sense amplifier, idle, whose BL steps by 10 mV and then whose SAE rises to VIO, for the charge at each pin.
 vprobe_vvdd probe_vvdd 0 {vdd}
 vprobe_bl probe_bl 0 pwl(0 {vdd - 0.01} 100n {vdd - 0.01} 101n {vdd})
-vprobe_sae probe_sae 0 pwl(0 0 200n 0 202n {vdd})
+vprobe_sae probe_sae 0 pwl(0 0 200n 0 202n {vio})
 xprobe probe_bl vdd probe_sae vss probe_q probe_vvdd vss sense_amp
 
 * CLAMP TEST
@@ -130,8 +126,8 @@ reset
 tran 0.5n 2.4u
 let half = 0.5*v(vdd)[0]
 let half_io = 0.5*v(vio_sys)[0]
-meas tran sae_one when v(sae)=$&half rise=1
-meas tran sae_zero when v(sae)=$&half rise=2
+meas tran sae_one when v(sae)=$&half_io rise=1
+meas tran sae_zero when v(sae)=$&half_io rise=2
 meas tran q_one when v(q)=$&half_io rise=1 from=$&sae_one
 meas tran q_zero when v(q)=$&half_io fall=1 from=$&sae_zero
 meas tran end_one find v(q) at=765n
@@ -201,7 +197,7 @@ meas tran sae_charge integ i(vprobe_sae) from=195n to=260n
 meas tran bl_dc avg i(vprobe_bl) from=150n to=160n
 meas tran sae_dc avg i(vprobe_sae) from=250n to=260n
 let cin_ff = -1e15*(bl_charge - 65n*bl_dc)/0.01
-let sae_cin_ff = -1e15*(sae_charge - 65n*sae_dc)/v(vdd)[0]
+let sae_cin_ff = -1e15*(sae_charge - 65n*sae_dc)/v(vio_sys)[0]
 
 * CLAMP
 meas tran clamp_before find v(test_q) at=95n

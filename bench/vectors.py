@@ -70,7 +70,7 @@ def retention():
 
 # FILE WRITERS
 
-EDGE = 2e-9
+EDGE = 10e-9
 INPUTS = ["sleep", "clk", "we", "read"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(WIDTH)]
 
 

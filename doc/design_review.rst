@@ -306,12 +306,12 @@ This covers the write driver pull-down, the sense amplifier output and the level
    * - V1
      - CLAMP swings only to VDD, so a pfet_01v8 on VIO gated by it is never off (58 uA per um at fs_cold with CLAMP high). A shifter whose input complement is made on VVDD keeps Q at 1.59 V in sleep at fs_cold after reading a 1, and draws about 18 uA a bit from VIO at ff_hot.
      - high
-     - Our shifter makes the input complement on VDD, and the sense amplifier's own clamp holds IN low in sleep, so a clamped IN gives Q = 0 by itself. The CLAMP-limited pull-up in the output stage is still ineffective, as the sense bench shows (Q at 1.03 V at fs_cold with IN forced high and CLAMP high). Open: the CLAMP NMOS belongs on the mirror's output node, where no PMOS fights it.
-     - The sense bench's clamp figure and the sleep row's VIO current. A bench that reads a 1 on every bit and then enters sleep from the awake state is not written yet (listed).
+     - The shifter was redrawn. CLAMP is lifted to a VIO-level node by a copy of the shifter's input core, and that node pulls the state low and cuts the set branch, so no PMOS on VIO is gated by CLAMP. In its block bench Q stayed below 0.1 mV with CLAMP high at every corner.
+     - The sense bench's clamp figure, and the sleep bench, which now reads ones into every Q before SLEEP rises (rows sleep_entry_ones and q_in_sleep) and counts the VIO current.
    * - V2
      - A pfet_01v8 at L = 0.15 um with 1.95 V across it leaks 30 nA per um at ff_hot by punch-through.
      - medium
-     - Every pfet_01v8 on VIO in the shifter is drawn at L = 0.5 um or longer.
+     - Every pfet_01v8 on VIO in the shifter is drawn at L = 0.35 um or longer. At L = 0.35 um it leaks 0.42 pA per um at 1.95 V and ff_hot (block bench of the redrawn shifter).
      - The sleep row at ff_hot, which counts the shifters' VIO current.
    * - V3
      - The 16 pull-down gates of the write drivers draw 167 to 338 fC from VVDD at every write, more than a wordline, so a reservoir sized for the wordline alone droops 12 to 20% during a write.
@@ -341,15 +341,55 @@ This covers the WE pin in the write driver's footer (doc/plan_changes.md, last s
    * - W1
      - In a read after a write at fs_cold, a pull-down gate still high from the write falls after CLK rises, and its gate-to-drain charge kicks one bitline by 7 to 36 mV (pull-down of 10 to 60 um), with the precharge off. The footer stops the pull, not the kick.
      - high
-     - Open. WE's complement as a third NOR input would drop the gates at CLK fall, inside the precharge phase.
-     - Listed. A write-then-read step whose read-cycle D is the inverse of the read data, and a row on the pull-down gates before CLK rise, are not written yet.
+     - WDEN is gone, and each pull-down gate is a NOR of the latched data and WE's complement, so both gates fall in the precharge phase before a read. In a scratch column bench the gate stood at 3.7 mV at the CLK rise of a read after a write at fs_cold, and the bitline moved by under 3 mV before the wordline rose.
+     - The scratch column bench, and the pattern, whose walking step reads after a write of other data. No signoff row is on the gates themselves.
    * - W2
      - With the gate held high through the read, the pull-down charges its source node from the high bitline and takes 27% of a 12 mV split.
      - medium
-     - Open, as W1.
+     - As W1: the gate is low through every read.
      - As W1.
    * - W3
      - In sleep at ff_hot each bitline leaks 0.26 nA into its driver stack with WE low and 0.48 nA with WE high, and nothing set WE's level in sleep.
      - low
      - WE is held low from before SLEEP rises until the first access after wake-up, as SE is. The README says so and the sleep bench holds WE low.
      - The sleep row at ff_hot.
+
+Review of the clock pin change
+------------------------------
+
+This covers the CLK pin in the row gates, WLOFF, LATCH from CLK, the write driver without WDEN and SAE from the SE pin (doc/plan_changes.md, last section). The reviewer read only the specification, the plan and the changes, and showed each fault on its own decks with the kit's devices and its own sizes. The review ran while the blocks were being sized in scratch benches, and before any of them landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - In the selected row at fs_cold, the NAND3's two address PMOS leak against two 0.45 V NMOS in series. With a 2 um stack and 1 um address PMOS at L 0.35 the NAND3 output stays at 0.294 V, and CLK to wordline is 476 ns.
+     - medium
+     - The stack is sized at fs_cold against the driver gate, and the address PMOS are narrow long devices, since the CLK PMOS restores the output in every precharge phase (8 um stack and 0.42/1 PMOS gave 115 ns at fs_cold in the reviewer's deck).
+     - The clk_wordline row and the access bench at every corner.
+   * - C2
+     - With one NMOS and one PMOS edge on the path, ss_cold is the slowest corner for CLK to wordline (170 ns against 115 ns at fs_cold).
+     - low
+     - CLK to wordline is budgeted at ss_cold too, and the single SE delay is set with ss_cold included.
+     - The clk_wordline row at ss_cold.
+   * - C3
+     - The CLK, SE and WE pins draw about 1.26 uW from the system's VIO at 1 MHz with the reviewer's sizes (131 fF of CLK load added by the change), while the power row counts the macro's supplies only.
+     - medium
+     - Devices gated at the VIO swing are drawn at minimum size, since such a gate gives about 150 uA per um. The power bench also prints the power that the system's drivers draw from VIO, and the datasheet gives it beside the row.
+     - The power bench's system figure.
+   * - C4
+     - WE is not latched. At ff_hot a WE that rises 20 ns before CLK falls, after a read, lets the write driver's stale data pull a bitline of the row just read, which loses its data.
+     - low
+     - WE is not latched. The datasheet states a hold time of WE after CLK fall (WE may change only once CLK is below VIO/2), which the controller's launch at CLK fall meets. A latch on WE in each driver would add about 2 um2 of gate to LATCH in every column.
+     - Not covered by a run: every bench changes WE at CLK fall, and a skewed WE edge is not run (listed).
+   * - C5
+     - The device table is taken at W = 1 um. At W = 10 um the off lvt PMOS at fs_cold leaks 4.2 nA per um (19.8 at 1 um), and the lvt NMOS carries 33.8 nA per um (18.7 at 1 um).
+     - low
+     - Wide devices are sized in block benches at their real widths, not from the table.
+     - The block benches of the decoder and write driver.

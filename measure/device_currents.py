@@ -16,28 +16,34 @@ CORNERS = [  # name, process, supply, temperature
     ("fs_cold", "fs", 0.45, 0),
 ]
 
-DEVICES = [  # label, model, polarity, L, gate voltage when off
-    ("nfet_01v8, L 1", "nfet_01v8", "n", 1.0, None),
-    ("nfet_01v8, L 0.5", "nfet_01v8", "n", 0.5, None),
-    ("nfet_01v8_lvt, L 0.35", "nfet_01v8_lvt", "n", 0.35, None),
-    ("pfet_01v8, L 0.25", "pfet_01v8", "p", 0.25, None),
-    ("pfet_01v8, L 0.5", "pfet_01v8", "p", 0.5, None),
-    ("pfet_01v8, L 1", "pfet_01v8", "p", 1.0, None),
-    ("pfet_01v8_hvt, L 0.15", "pfet_01v8_hvt", "p", 0.15, None),
-    ("pfet_01v8_lvt, L 0.35", "pfet_01v8_lvt", "p", 0.35, None),
-    ("pfet_01v8_lvt, L 1", "pfet_01v8_lvt", "p", 1.0, None),
-    ("pfet_01v8_lvt, L 0.35, gate at 1.8 V", "pfet_01v8_lvt", "p", 0.35, 1.8),
+DEVICES = [  # label, model, polarity, L, gate voltage when off, gate voltage when on
+    ("nfet_01v8, L 1", "nfet_01v8", "n", 1.0, None, None),
+    ("nfet_01v8, L 0.5", "nfet_01v8", "n", 0.5, None, None),
+    ("nfet_01v8_lvt, L 0.15", "nfet_01v8_lvt", "n", 0.15, None, None),
+    ("nfet_01v8_lvt, L 0.35", "nfet_01v8_lvt", "n", 0.35, None, None),
+    ("nfet_01v8_lvt, L 0.5", "nfet_01v8_lvt", "n", 0.5, None, None),
+    ("nfet_01v8_lvt, L 0.75", "nfet_01v8_lvt", "n", 0.75, None, None),
+    ("nfet_01v8_lvt, L 0.5, gate at 1.6 V", "nfet_01v8_lvt", "n", 0.5, None, 1.6),
+    ("pfet_01v8, L 0.25", "pfet_01v8", "p", 0.25, None, None),
+    ("pfet_01v8, L 0.5", "pfet_01v8", "p", 0.5, None, None),
+    ("pfet_01v8, L 1", "pfet_01v8", "p", 1.0, None, None),
+    ("pfet_01v8_hvt, L 0.15", "pfet_01v8_hvt", "p", 0.15, None, None),
+    ("pfet_01v8_lvt, L 0.35", "pfet_01v8_lvt", "p", 0.35, None, None),
+    ("pfet_01v8_lvt, L 0.5", "pfet_01v8_lvt", "p", 0.5, None, None),
+    ("pfet_01v8_lvt, L 0.75", "pfet_01v8_lvt", "p", 0.75, None, None),
+    ("pfet_01v8_lvt, L 1", "pfet_01v8_lvt", "p", 1.0, None, None),
+    ("pfet_01v8_lvt, L 0.35, gate at 1.8 V", "pfet_01v8_lvt", "p", 0.35, 1.8, None),
 ]
 
 
 def deck(process, supply, temperature):
     lines = [f"* device currents at {process}", f".lib {LIBRARY} {process}",
-             f".option temp={temperature} gmin=1e-18", f"vs s 0 {supply}", "vhigh high 0 1.8"]
-    for index, (_, model, polarity, length, off_gate) in enumerate(DEVICES):
+             f".option temp={temperature} gmin=1e-18", f"vs s 0 {supply}", "vhigh high 0 1.8", "vio io 0 1.6"]
+    for index, (_, model, polarity, length, off_gate, on_gate) in enumerate(DEVICES):
         for state in ("on", "off"):
             name = f"{state}{index}"
             if polarity == "n":
-                gate = "s" if state == "on" else 0
+                gate = ("io" if on_gate else "s") if state == "on" else 0
                 lines.append(f"v{name} d{name} 0 {supply}")
                 lines.append(f"x{name} d{name} {gate} 0 0 sky130_fd_pr__{model} w=1 l={length} "
                              "ad=0.29 as=0.29 pd=2.58 ps=2.58")

@@ -29,6 +29,6 @@ xsin SLEEP_N SLEEP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as
 * CLAMP = NAND(SLEEP_N, VVDD)
 xcp0 CLAMP SLEEP_N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcp1 CLAMP VVDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so a drooping VVDD still reads high
-xcn0 CLAMP VVDD cmid VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong, threshold on VVDD well under 0.3 V
-xcn1 cmid SLEEP_N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcn0 CLAMP VVDD cmid VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ threshold on VVDD well under 0.3 V, and it sinks the level shifters' clamp nodes at wake-up, fs_cold
+xcn1 cmid SLEEP_N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends header

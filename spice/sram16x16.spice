@@ -3,10 +3,10 @@
 xheader VDD vvdd SLEEP clamp VSS header
 
 * CONTROL
-xctrl CLK WE SE wlen wden sae latch vvdd VSS ctrl
+xctrl CLK latch wloff VIO vvdd VSS ctrl
 
 * ROWS
-xdecoder A0 A1 A2 A3 latch wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vvdd VSS row_decoder
+xdecoder A0 A1 A2 A3 latch CLK wloff wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vvdd VSS row_decoder
 xclamp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 clamp VSS wl_clamp
 xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 VDD VSS sram_array
 
@@ -27,38 +27,38 @@ xprecharge12 bl12 blb12 CLK VDD precharge
 xprecharge13 bl13 blb13 CLK VDD precharge
 xprecharge14 bl14 blb14 CLK VDD precharge
 xprecharge15 bl15 blb15 CLK VDD precharge
-xwrite0 bl0 blb0 D0 latch wden CLK WE VDD vvdd VSS write_driver
-xwrite1 bl1 blb1 D1 latch wden CLK WE VDD vvdd VSS write_driver
-xwrite2 bl2 blb2 D2 latch wden CLK WE VDD vvdd VSS write_driver
-xwrite3 bl3 blb3 D3 latch wden CLK WE VDD vvdd VSS write_driver
-xwrite4 bl4 blb4 D4 latch wden CLK WE VDD vvdd VSS write_driver
-xwrite5 bl5 blb5 D5 latch wden CLK WE VDD vvdd VSS write_driver
-xwrite6 bl6 blb6 D6 latch wden CLK WE VDD vvdd VSS write_driver
-xwrite7 bl7 blb7 D7 latch wden CLK WE VDD vvdd VSS write_driver
-xwrite8 bl8 blb8 D8 latch wden CLK WE VDD vvdd VSS write_driver
-xwrite9 bl9 blb9 D9 latch wden CLK WE VDD vvdd VSS write_driver
-xwrite10 bl10 blb10 D10 latch wden CLK WE VDD vvdd VSS write_driver
-xwrite11 bl11 blb11 D11 latch wden CLK WE VDD vvdd VSS write_driver
-xwrite12 bl12 blb12 D12 latch wden CLK WE VDD vvdd VSS write_driver
-xwrite13 bl13 blb13 D13 latch wden CLK WE VDD vvdd VSS write_driver
-xwrite14 bl14 blb14 D14 latch wden CLK WE VDD vvdd VSS write_driver
-xwrite15 bl15 blb15 D15 latch wden CLK WE VDD vvdd VSS write_driver
-xsense0 bl0 blb0 sae clamp sensed0 vvdd VSS sense_amp
-xsense1 bl1 blb1 sae clamp sensed1 vvdd VSS sense_amp
-xsense2 bl2 blb2 sae clamp sensed2 vvdd VSS sense_amp
-xsense3 bl3 blb3 sae clamp sensed3 vvdd VSS sense_amp
-xsense4 bl4 blb4 sae clamp sensed4 vvdd VSS sense_amp
-xsense5 bl5 blb5 sae clamp sensed5 vvdd VSS sense_amp
-xsense6 bl6 blb6 sae clamp sensed6 vvdd VSS sense_amp
-xsense7 bl7 blb7 sae clamp sensed7 vvdd VSS sense_amp
-xsense8 bl8 blb8 sae clamp sensed8 vvdd VSS sense_amp
-xsense9 bl9 blb9 sae clamp sensed9 vvdd VSS sense_amp
-xsense10 bl10 blb10 sae clamp sensed10 vvdd VSS sense_amp
-xsense11 bl11 blb11 sae clamp sensed11 vvdd VSS sense_amp
-xsense12 bl12 blb12 sae clamp sensed12 vvdd VSS sense_amp
-xsense13 bl13 blb13 sae clamp sensed13 vvdd VSS sense_amp
-xsense14 bl14 blb14 sae clamp sensed14 vvdd VSS sense_amp
-xsense15 bl15 blb15 sae clamp sensed15 vvdd VSS sense_amp
+xwrite0 bl0 blb0 D0 latch CLK WE VDD vvdd VSS write_driver
+xwrite1 bl1 blb1 D1 latch CLK WE VDD vvdd VSS write_driver
+xwrite2 bl2 blb2 D2 latch CLK WE VDD vvdd VSS write_driver
+xwrite3 bl3 blb3 D3 latch CLK WE VDD vvdd VSS write_driver
+xwrite4 bl4 blb4 D4 latch CLK WE VDD vvdd VSS write_driver
+xwrite5 bl5 blb5 D5 latch CLK WE VDD vvdd VSS write_driver
+xwrite6 bl6 blb6 D6 latch CLK WE VDD vvdd VSS write_driver
+xwrite7 bl7 blb7 D7 latch CLK WE VDD vvdd VSS write_driver
+xwrite8 bl8 blb8 D8 latch CLK WE VDD vvdd VSS write_driver
+xwrite9 bl9 blb9 D9 latch CLK WE VDD vvdd VSS write_driver
+xwrite10 bl10 blb10 D10 latch CLK WE VDD vvdd VSS write_driver
+xwrite11 bl11 blb11 D11 latch CLK WE VDD vvdd VSS write_driver
+xwrite12 bl12 blb12 D12 latch CLK WE VDD vvdd VSS write_driver
+xwrite13 bl13 blb13 D13 latch CLK WE VDD vvdd VSS write_driver
+xwrite14 bl14 blb14 D14 latch CLK WE VDD vvdd VSS write_driver
+xwrite15 bl15 blb15 D15 latch CLK WE VDD vvdd VSS write_driver
+xsense0 bl0 blb0 SE clamp sensed0 vvdd VSS sense_amp
+xsense1 bl1 blb1 SE clamp sensed1 vvdd VSS sense_amp
+xsense2 bl2 blb2 SE clamp sensed2 vvdd VSS sense_amp
+xsense3 bl3 blb3 SE clamp sensed3 vvdd VSS sense_amp
+xsense4 bl4 blb4 SE clamp sensed4 vvdd VSS sense_amp
+xsense5 bl5 blb5 SE clamp sensed5 vvdd VSS sense_amp
+xsense6 bl6 blb6 SE clamp sensed6 vvdd VSS sense_amp
+xsense7 bl7 blb7 SE clamp sensed7 vvdd VSS sense_amp
+xsense8 bl8 blb8 SE clamp sensed8 vvdd VSS sense_amp
+xsense9 bl9 blb9 SE clamp sensed9 vvdd VSS sense_amp
+xsense10 bl10 blb10 SE clamp sensed10 vvdd VSS sense_amp
+xsense11 bl11 blb11 SE clamp sensed11 vvdd VSS sense_amp
+xsense12 bl12 blb12 SE clamp sensed12 vvdd VSS sense_amp
+xsense13 bl13 blb13 SE clamp sensed13 vvdd VSS sense_amp
+xsense14 bl14 blb14 SE clamp sensed14 vvdd VSS sense_amp
+xsense15 bl15 blb15 SE clamp sensed15 vvdd VSS sense_amp
 
 * OUTPUTS ON VIO
 xshift0 sensed0 clamp Q0 VIO VDD VSS level_shifter

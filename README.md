@@ -2,7 +2,7 @@
 
 The macro stores 16 words of 16 bits in 6T cells and reads and writes them at 0.45 V. Its cells are nfet_01v8 and pfet_01v8 devices drawn longer than minimum, which steepens their subthreshold slope and keeps the read noise margin wide at every corner. The array sits on the always-on supply VDD. The periphery sits on a virtual supply VVDD behind a PMOS header that is cut off in sleep, while NMOS clamps hold every wordline and Q low. Every block is a hand-written SPICE subcircuit on the open SKY130 PDK (sky130A under $PDK_ROOT), simulated in ngspice at transistor level.
 
-This is the second cut. It reads and writes at tt and ff_hot, with every read following other data, but the decoder and control are still the first cut's, and the pattern fails at fs_cold, sf_cold and ss_cold. Every unmet row is listed in signoff/pending with its figure.
+This is the third cut. The row gates, write drivers and sense amplifiers take the clock and sense-enable pins at the VIO swing, so every edge of the cycle is set by devices with 1.6 V or more on their gates. Retention and the column read hold at every corner. The access, wake and write rows are still open at the cold corners, and power is twice its limit. Every unmet row is listed in signoff/pending with its figure.
 
 ## Block diagram
 
@@ -10,12 +10,12 @@ This is the second cut. It reads and writes at tt and ff_hot, with every read fo
   VDD (always-on) ─────────────┬──────────────────────────┬──────────────┐
   SLEEP (VIO swing) ─► header ─┴─ VVDD                     │              │
                         └─ CLAMP = NAND(not SLEEP, VVDD)   │              │
-  CLK, WE, SE (VIO swing) ─► ctrl ─► WLEN, WDEN, SAE, LATCH               │
-  A[3:0] ─► row_decoder (input latches) ─► WL[15:0] ─► sram_array (16 x 16 bitcell)
+  CLK (VIO swing) ─► ctrl ─► LATCH (VVDD), WLOFF (VIO)                    │
+  A[3:0], CLK ─► row_decoder (input latches, NAND3 on CLK) ─► WL[15:0] ─► sram_array (16 x 16 bitcell)
                   wl_clamp (CLAMP) ──────────┘            │ BL/BLB[15:0]
   CLK ─► precharge x16 on VDD ───────────────────────────┤
-  D[15:0] ─► write_driver x16 (D latch, WDEN, CLK footer) ┤
-                                sense_amp x16 (SAE) ─────┴─► level_shifter x16 ─► Q[15:0] (VIO level, 0 in sleep)
+  D[15:0], WE, CLK ─► write_driver x16 (D latch, CLK and WE footer) ┤
+                    SE ─► sense_amp x16 ─────────────────┴─► level_shifter x16 ─► Q[15:0] (VIO level, 0 in sleep)
 ```
 
 ## Ports
@@ -24,7 +24,7 @@ This is the second cut. It reads and writes at tt and ff_hot, with every read fo
 |---|---|---|---|
 | VDD | supply | 0.45 to 0.55 V | array, precharge, header, always-on gates, clamps |
 | VSS | ground | | |
-| VIO | supply | 1.6 to 1.95 V | the output level shifters |
+| VIO | supply | 1.6 to 1.95 V | the output level shifters and the WLOFF inverter |
 | SLEEP | input | VIO | 1 cuts the header off and turns the clamps on |
 | CLK | input | VIO | high is the access phase (70% of the cycle), low is precharge |
 | WE | input | VIO | 1 writes D in the access phase |
@@ -33,38 +33,41 @@ This is the second cut. It reads and writes at tt and ff_hot, with every read fo
 | D[15:0] | input | VIO | write data, latched at CLK rise |
 | Q[15:0] | output | VIO | read data, held from one sense to the next, 0 in sleep and during wake-up |
 
-VIO is the 1.6 to 1.95 V logic supply of the system that drives the macro, where the PDK's standard cells work. Every input ends on transistor gates, and each Q is lifted from VVDD to VIO by a level shifter with no static current. A, D and WE may change at CLK fall. Sleep is entered and left with CLK low, and SE and WE must be low from before SLEEP rises until the first access after wake-up. VIO must stay up through sleep, because the header is held off by SLEEP at the VIO level. Sensing must complete before CLK falls, since the precharge turns on at that edge.
+VIO is the 1.6 to 1.95 V logic supply of the system that drives the macro, where the PDK's standard cells work. Every input ends on transistor gates, and each Q is lifted from VVDD to VIO by a level shifter with no static current. A and D may change at CLK fall, and WE only once CLK has fallen below VIO/2, because WE is not latched. Sleep is entered and left with CLK low, and SE and WE must be low from before SLEEP rises until the first access after wake-up. VIO must stay up through sleep, because the header is held off by SLEEP at the VIO level. Sensing must complete before CLK falls, since the precharge turns on at that edge.
 
 ## Results
 
-All figures are schematic, since the array is not drawn yet. They come from the whole `signoff run` that `.ci/run` made on a clean clone of commit b66ecf8 with an empty HOME. The only later change to a bench is the wordline-level window of the access bench (see wl_level), and that bench was rerun alone at ff_hot. The worst corner of each row is named.
+All figures are schematic, since the array is not drawn yet. They come from a whole `signoff run` of the tree of commit COMMIT on this 8-core machine, in which the pattern runs at ss_cold, ff_hot, sf_cold and fs_cold were killed for memory (design notes) and were then rerun alone with `signoff sim`. The worst corner of each row is named.
 
 | Row (specification limit) | Figure | Corner | Status |
 |---|---|---|---|
 | pattern_tt: 0 errors at tt, 0.45 V | 0 of 1024 bits | tt | met |
-| pattern: 0 errors at every corner, 0.45 V | 496 of 1024 bits | sf_cold, ss_cold | open (0 at tt and ff_hot, 272 at fs_cold) |
-| pattern_040 (stretch): 0 errors at tt, 0.40 V | 272 of 1024 bits | tt | missed, gates nothing |
-| access: at most 200 ns | 380 ns at tt, no value at the cold corners | tt | open (89 ns at ff_hot) |
+| pattern: 0 errors at every corner, 0.45 V | 0 of 1024 bits | every corner | met |
+| pattern_040 (stretch): 0 errors at tt, 0.40 V | 0 of 1024 bits | tt | met |
+| access: at most 200 ns | no value (weak cell after a write) | fs_cold | open (134 ns at tt, 53 ns at ff_hot, 746 ns at sf_cold, 1102 ns at ss_cold) |
+| access_stretch: at most 60 ns | 53 ns at ff_hot | fs_cold | missed, gates nothing |
 | read_snm: at least 45 mV | 55.5 mV | sf_cold, 0 C | met |
 | read_snm_mismatch: mean minus 3 sigma at least 27 mV | 88.5 mV (100 samples) | tt | met |
 | read_to_leak: at least 3 | 1052 | ff_hot, 0.45 V | met |
-| wake: at most 1000 ns | 1454 ns at fs_cold, no read within 2 us at sf_cold and ss_cold | sf_cold | open (986 ns at tt, 721 ns at ff_hot) |
-| retention: 0 errors | 136 of 256 bits | sf_cold, ss_cold | open (0 at tt and ff_hot, 128 at fs_cold) |
-| sleep_leakage: at most 50 nA | 28.3 nA (3.0 nA of it from VIO) | ff_hot, 0.55 V | met |
-| power: at most 1 uW | 2.46 uW | tt, 0.5 V, 1 MHz | open |
-| split (project): at least 20 mV | 1.05 mV | fs_cold | open (52 mV or more elsewhere) |
-| wl_unselected (project): at most 50 mV | 24.4 mV | ff_hot | met |
-| droop (project): at most 5% | 9.2% | sf_cold | open |
-| clk_wordline (project): at most 40 ns | 151 ns at tt, no value at the cold corners | tt | open (45 ns at ff_hot) |
-| wl_fall (project): at most 150 ns | 522 ns at tt | tt | open |
-| wl_level (project): at least 98% | 99.7% at tt, no value at the cold corners | | open (98.4% at ff_hot in the access bench alone) |
-| write_time (project): at most 950 ns | 434 ns at tt, no value at the cold corners | | open |
-| wl_wake_peak (project): at most 50 mV | 16.4 mV | ff_hot | met |
-| sense_offset (project): sigma at most 5 mV | 5.01 mV (30 samples) | tt | open |
-| sense_read (project): 0 errors at the 20 mV split | one of two reads wrong | ss_cold, sf_cold, fs_cold | open |
-| sense_read_mismatch (project): 0 errors, fs_cold | one of two reads wrong in every sample | fs_cold | open |
+| wake: at most 1000 ns | no read within 2 us | sf_cold | open (717 ns at tt, 827 ns at ff_hot, 999 ns at fs_cold, 1731 ns at ss_cold) |
+| retention: 0 errors | 0 of 256 bits | every corner | met |
+| sleep_leakage: at most 50 nA | 26.5 nA (1.2 nA of it from VIO) | ff_hot, 0.55 V | met |
+| power: at most 1 uW | 2.14 uW, and 3.35 uW more that the system's drivers draw from VIO through the pins | tt, 0.5 V, 1 MHz | open |
+| split (project): at least 20 mV | 0.52 mV | fs_cold | open (14.1 mV at ss_cold, 16.1 mV at sf_cold, 197 mV at tt) |
+| wl_unselected (project): at most 50 mV | 30.4 mV | fs_cold | met |
+| droop (project): at most 5% | 23.2% | sf_cold | open (18.2% at tt) |
+| clk_wordline (project): at most 40 ns | 354 ns | sf_cold | open (32 ns at tt, 11 ns at ff_hot, 88 ns at fs_cold, 136 ns at ss_cold) |
+| wl_fall (project): at most 150 ns | 5.0 ns, no value at fs_cold | ss_cold | open |
+| wl_level (project): at least 98% | 92.4% | sf_cold | open (99.3% at tt, 95.8% at ff_hot) |
+| write_time (project): at most 950 ns | 1205 ns | fs_cold | open (201 ns at tt) |
+| wl_wake_peak (project): at most 50 mV | 4.6 mV | ff_hot | met |
+| sense_offset (project): sigma at most 5 mV | 4.74 mV (30 samples) | tt | met |
+| sense_read (project): 0 errors at the 20 mV split | 0 | every corner | met |
+| sense_read_mismatch (project): 0 errors, fs_cold | 0 in 10 samples | fs_cold | met |
+| sleep_entry_ones (project): every Q high before sleep | 16 bits | ff_hot | met |
+| q_in_sleep (project): at most 100 mV | 1.8 mV | ff_hot | met |
 
-The planted fault (one header finger on SLEEP_N) was caught by sleep_leakage (16.9 uA). The model, logic and flow rows have no bench yet, because the model and the controller are not built. That run took 260 CPU minutes (user plus system) and 36 minutes on 8 cores, against a budget of 200 CPU minutes. The whole run of the landing commit 2e3a299 took 227 CPU minutes and 31 minutes, ended SIGNOFF OPEN, and gave wl_level 98.4% at ff_hot.
+The planted fault (one header finger on SLEEP_N) was caught by sleep_leakage (32.7 uA). The model, logic and flow rows have no bench yet, because the model and the controller are not built. The whole run took 219 CPU minutes (user plus system) and 33 minutes on 8 cores without the four killed pattern runs, which took 97 CPU minutes more when rerun, against a budget of 200 CPU minutes.
 
 ## Commands
 

@@ -141,6 +141,7 @@ The write at fs_cold must complete within 950 ns of wordline rise (the 1.4 us ac
 |---|---|---|---|
 | 1 | first cut, cell alone with BL forced to 0 | 1265 ns | 56.9 mV |
 | 2 | pass 6.5/0.75, pull-down 6.5/0.6, shared bitline contacts, new write driver | 1154 ns | 55.5 mV |
+| 3 | write driver without WDEN, its pull-down gates up before CLK rises, pull-downs of 2 x 8/0.75 a side | 1091 ns in the column bench, 1205 ns in the access bench of the whole macro | 55.5 mV |
 
 The extended cell sweep (doc/cell_sweep.md) found no cell that writes within 950 ns while holding 55 mV of read SNM at sf_cold and 25 nA of array leakage at ff_hot. Any pull-up that gives the read SNM at sf_cold is strong at fs_cold, where it fights the slow pass device, and the flip is then the node capacitance over the net pass current. A single pull-up finger of 1/0.18 writes in 1051 ns with 55.5 mV but leaks 35 nA in 256 cells. The write still completes within the 1.4 us access phase, without the 30% margin.
 
@@ -201,13 +202,15 @@ About three quarters of the analysis time is device evaluation (matrix load). Th
 
 The change of sources moved figures on the first cut. Over the same 10 cycles (5 reads), d_source read no bit wrong, PWL sources with the default trtol read 24 wrong and with a 200 ns step cap 32 wrong, and PWL sources with trtol = 1 read none wrong, with split and droop figures within 0.1 mV and 0.01%. The first cut sensed these reads at a split of 1 to 2 mV, so its decisions hang on the step control. The comparison has to be repeated on a cut that senses at its 20 mV split before the default trtol can be trusted.
 
-## Decoder redesign not landed
+Two more trials ran on the pattern's first 20 cycles (42 us) at tt, on a copy of commit 4f32135, two or three runs side by side. The step cap did not matter: 50 ns, 200 ns and 1 us took 279, 281 and 287 s with the same figures. Source edges of 10 ns in place of 2 ns took 268 s against 330 s for the same deck beside it, with no bit wrong in either. Its split read 133 mV against 123 mV, since SE crosses VIO/2 a few ns later. Every bench now uses 10 ns source edges, and the kit buffers still give the pins their own edges.
+
+## First decoder redesign
 
 A decoder and control sized at the cold corners was tried in scratch benches and not landed, so the decoder and control of this cut are the first cut's. Its wordline load is 395 to 438 fF over the corners (16 cells and the 15 fF wire estimate), far above the 60 fF that the plan assumed.
 
 - Failed: with WLEN active low on the CLK pin, pass-gate row enables and group headers on the driver PMOS, CLK to wordline reached 20.7 ns at tt, 149 ns at fs_cold and 184 ns at sf_cold. At sf_cold and ss_cold the address and WE latches never took the new address within the 600 ns precharge phase, so every read after an address change selected the old row.
 - Cause: every address path runs at fs_cold NMOS strength and sf_cold PMOS strength. At fs_cold an off pfet_01v8_lvt at L = 0.35 um leaks 19.8 nA per um, more than an on nfet_01v8_lvt at L = 0.35 um drives (12.6 nA per um), so static gates need NMOS several times wider than their PMOS, and those wide gates are slow to turn at sf_cold. Note that nfet_01v8_lvt carries more at L = 0.5 um (18.7 nA per um at fs_cold) than at 0.35 um or 0.15 um (2.4 nA per um).
-- Fix: none yet. The pass-gate row enable and the WLEN polarity are changes to the plan, which need their own review before they are built.
+- Fix: none in that attempt. The pass-gate row enable and the WLEN polarity were changes to the plan that needed their own review. The decoder and control were later rebuilt on the CLK pin (see "Every row edge at VVDD strength").
 
 Failures met in those trials, for the next attempt:
 - The address latch lost its state while closed at fs_cold, since its off input PMOS (8 nA) out-leaked the stacked keeper NMOS (about 4 nA). A wider keeper NMOS and a keeper PMOS at L = 0.5 um fixed it.
@@ -232,6 +235,54 @@ Failures met in those trials, for the next attempt:
 - Cause: the split is reached 25 ns after the wordline there, before the window that starts 100 ns after the wordline rises, so the window was empty.
 - Fix: where the split comes within 200 ns, the window starts halfway to it. The access bench alone at ff_hot, and the whole run of commit 2e3a299, then gave 98.4%.
 
+## Every row edge at VVDD strength
+
+- Failed: the first cut's decoder and control missed every cold-corner edge (CLK to wordline 561 ns and a wordline fall of about 1 us at fs_cold, and address latches that never took a new address at sf_cold and ss_cold), and the redesign on the same plan missed too.
+- Cause: at fs_cold an lvt NMOS with 0.45 V on its gate carries about what an off lvt PMOS leaks, so each NMOS edge driving a like gate takes some 100 ns, and the path had four of them.
+- Fix: the CLK pin, at the VIO swing, now sits in every row NAND3 and every write driver footer, WLOFF (CLK's complement on VIO) pulls each wordline low, LATCH is CLK's complement, WDEN is gone and SAE is the SE pin (doc/plan_changes.md, last section, and its review C1 to C5). In the access bench at tt, CLK to wordline fell from 151 to 32 ns, the wordline fall from 522 to 3.7 ns, the access from 380 to 134 ns and the write from 434 to 201 ns (scratch runs of the access bench alone on the integrated macro).
+
+## Level shifter lost a held 1 at fs_cold
+
+- Failed: after IN went 1, 0 and 1 again within 1 to 2 us and then stayed high, Q fell about 1.1 us later at fs_cold (scratch deck with quick reversals).
+- Cause: after a reset the reset mirror recovers through its diode at sub-nA, and the re-armed copies then passed about 0.5 nA into pull_gate, more than the standard-Vt sink took, so pull_gate floated up and dragged the state node below its trip point.
+- Fix: the sink is an lvt NMOS of 0.42/1 and the hold device an lvt NMOS of 0.42/0.5. The same deck then held the 1 and the 0 at all five corners and at ss with VIO 1.95 V, and the fall at fs_cold went from 97 to 101 ns.
+
+## CLAMP held up by the level shifters
+
+- Failed: in the sense bench at fs_cold the first read after CLAMP fell gave no Q until about 850 ns after SAE, so sense_read read one bit wrong.
+- Cause: each shifter lifts CLAMP to a VIO-level node, which discharges into the CLAMP net itself when CLAMP falls. The W 2 pull-down that stood for the header's CLAMP NAND could not sink it.
+- Fix: the header's two CLAMP NMOS are W 16 each, and the sense bench's CLAMP driver stands for them (W 8). With that driver CLAMP fell to 5 mV within 150 ns and Q rose about 50 ns after the sense amplifier's output at fs_cold (scratch copy of the sense bench).
+
+## Sense amplifier reset kicked the bitlines
+
+- Failed: with the pair's gates on the bitlines, the bitlines jumped 30 to 50 mV when SAE fell at fs_cold and sf_cold.
+- Cause: the pair's drains and source reset while the bitlines floated, through the gate capacitance of a 15 um2 pair.
+- Fix: a minimum NMOS switch gated by SAE connects each bitline to its pair gate, and a PMOS returns the gate to VVDD while SAE is low. A series poly resistor halved the switch's own kick at sf_cold (5.2 to 2.6 mV) but was taken out again, because res_xhigh_po loses its temperature coefficient in ngspice and can give a false operating point.
+
+## Write driver latch kicked by its own inputs
+
+- Failed: a D edge lifted a held 0 on data_n by 0.36 V at fs_cold.
+- Cause: the D- and CLK-gated devices sat next to data_n, so their gate-to-drain charge landed on the storage node.
+- Fix: the pin-driven devices sit on the rail side of each stack, behind the device that is off.
+
+## No Q edge in the access bench at sf_cold
+
+- Failed: the access bench at sf_cold printed no access time, because Q0 was already high before the read of ones.
+- Cause: the second pass starts from a new operating point, which can leave a sense latch and its shifter holding 1.
+- Fix: .ic lines start the sense outputs, the shifters' state and Q at 0.
+
+## Weak cell after a write at fs_cold
+
+- Failed: in the access bench at fs_cold neither bitline developed a 20 mV split in the read of word 5, two cycles after its write, and the access, split, wordline level and write rows had no value there.
+- Cause: the write flips the cell 1.2 us after the wordline rises, near the end of the access phase, and the pfet_01v8 pull-up then restores the high node by only about 0.1 V a microsecond at fs_cold. Two cycles later the cell still held 0.33 V and 0.08 V, so the read current was about a tenth of a full cell's.
+- Fix: none yet. It is the write at fs_cold that the cell sweep could not bring within 950 ns (attempts above).
+
+## Pattern runs killed for memory
+
+- Failed: in a whole signoff run of this cut the pattern runs at ss_cold, ff_hot, sf_cold and fs_cold ended a minute in with exit code -9, and the kernel log names the OOM killer.
+- Cause: each macro run holds about 2.7 GB, and eight at once, with other runs of ours still on the machine, passed its 23 GB.
+- Fix: `make test` runs `signoff run -j 6`, which keeps six macro runs within about 17 GB. The four pattern runs were rerun alone (`signoff sim ... pattern`, four at once).
+
 ## CPU time of each bench
 
 From the first whole `signoff run` of this cut, made by `.ci/run` on a clean clone of commit 0a5b0cb with an empty HOME, 8 cores. The whole run took 14960 s of user time and 118 s of system time (251 CPU minutes, `/usr/bin/time -v`) and 37.7 minutes of wall time, with at most 2.5 GB in one process. The table gives the minutes from each run's deck to its log, one ngspice process a core, which is close to its CPU time.
@@ -250,3 +301,16 @@ Mismatch samples: the sense bench's 30 at tt took 10.4 minutes and its 10 at fs_
 The second whole run, of commit b66ecf8 (WE in the footer), took 15474 s of user time and 121 s of system time (260 CPU minutes) and 36.0 minutes of wall time. Its run times lie within 2.6 minutes of the table's (the pattern took 27.1 minutes at fs_cold and 25.4 at 0.40 V), and its planted-fault run took 194 s. `make` runs the pattern at tt once, which took 28.9 and 29.4 minutes inside the two whole runs. It was not timed alone.
 
 The third whole run, of commit 2e3a299 (the landing), took 13531 s of user time and 114 s of system time (227 CPU minutes) and 30.9 minutes of wall time, and ended SIGNOFF OPEN.
+
+The whole run of this cut (the tree of the commit that brings the clock pin into the row gates, on this 8-core machine) took 12995 s of user time and 145 s of system time (219 CPU minutes) and 33 minutes of wall time, with at most 2.7 GB in one process, but four of its pattern runs were killed for memory a minute in. Its run times in minutes, from each run's deck to its log:
+
+| Bench | tt | ss_cold | ff_hot | sf_cold | fs_cold |
+|---|---|---|---|---|---|
+| pattern, 0.45 V | 24.2 | 23.5 | 23.9 | 25.1 | 24.8 |
+| pattern, 0.40 V | 24.0 | | | | |
+| access | 4.0 | 5.0 | 3.2 | 4.0 | 2.8 |
+| wake | 11.5 | 10.6 | 10.2 | 2.4 | 9.6 |
+| retention | 6.5 | 5.3 | 4.6 | 5.7 | 5.8 |
+| sense, one run | 1.5 | 1.2 | 1.3 | 1.5 | 1.4 |
+
+The pattern times at ss_cold, ff_hot, sf_cold and fs_cold come from their rerun, four at once. The sense bench's 40 mismatch samples took 56.9 minutes, since that bench loaded SE with 15 more amplifiers. A capacitor of 210 fF now stands for them, which brings a sense run back to about a third. The sleep run took 7.4 minutes, the power run 1.7 and the planted fault's run 4.3. The wake runs at tt, ff_hot, ss_cold and fs_cold pass their reads and so run all six trials.

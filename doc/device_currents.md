@@ -8,11 +8,17 @@ Drain current per um of width, W = 1 um, with |Vds| and |Vgs| at the corner's su
 |---|---|---|---|---|---|---|---|---|---|---|
 | nfet_01v8, L 1 | 10.6 nA | 26.3 fA | 2.6 nA | 1.59 fA | 342 nA | 802 fA | 13.2 nA | 9.48 fA | 1.67 nA | 0.93 fA |
 | nfet_01v8, L 0.5 | 9.03 nA | 93.3 fA | 2.06 nA | 6.29 fA | 309 nA | 2.22 pA | 11.6 nA | 38.9 fA | 1.33 nA | 3.94 fA |
+| nfet_01v8_lvt, L 0.15 | 42.3 nA | 561 fA | 3.69 nA | 13.4 fA | 3.2 uA | 36.2 pA | 128 nA | 609 fA | 2.39 nA | 9.33 fA |
 | nfet_01v8_lvt, L 0.35 | 88.5 nA | 442 fA | 18.8 nA | 22.2 fA | 2.58 uA | 12.5 pA | 156 nA | 262 fA | 12.6 nA | 14.8 fA |
+| nfet_01v8_lvt, L 0.5 | 103 nA | 497 fA | 25.6 nA | 28.3 fA | 2.41 uA | 12.5 pA | 161 nA | 263 fA | 18.7 nA | 20.4 fA |
+| nfet_01v8_lvt, L 0.75 | 111 nA | 405 fA | 30.9 nA | 24.5 fA | 2.09 uA | 9.78 pA | 160 nA | 196 fA | 23.5 nA | 18.3 fA |
+| nfet_01v8_lvt, L 0.5, gate at 1.6 V | 151 uA | 497 fA | 150 uA | 28.3 fA | 164 uA | 12.5 pA | 176 uA | 263 fA | 156 uA | 20.4 fA |
 | pfet_01v8, L 0.25 | 654 pA | 2.8 fA | 49.2 pA | 0.0499 fA | 48.7 nA | 424 fA | 11.1 pA | 0.0275 fA | 860 pA | 1.11 fA |
 | pfet_01v8, L 0.5 | 13.9 pA | 0.904 fA | 853 fA | 0.0225 fA | 3.16 nA | 108 fA | 211 fA | 0.0222 fA | 10.4 pA | 0.0272 fA |
 | pfet_01v8, L 1 | 2.42 pA | 0.883 fA | 151 fA | 0.0222 fA | 673 pA | 104 fA | 42.8 fA | 0.0221 fA | 1.23 pA | 0.0226 fA |
 | pfet_01v8_hvt, L 0.15 | 572 pA | 2.24 fA | 7.23 pA | 0.0239 fA | 227 nA | 2.08 pA | 3.11 pA | 0.0222 fA | 1.56 nA | 1.67 fA |
 | pfet_01v8_lvt, L 0.35 | 2.13 uA | 1.14 nA | 302 nA | 5.18 pA | 11.1 uA | 104 nA | 120 nA | 820 fA | 4.9 uA | 19.8 nA |
+| pfet_01v8_lvt, L 0.5 | 772 nA | 144 pA | 78.6 nA | 690 fA | 5.47 uA | 18 nA | 26.8 nA | 110 fA | 2.11 uA | 2.31 nA |
+| pfet_01v8_lvt, L 0.75 | 309 nA | 29.4 pA | 26 nA | 157 fA | 2.92 uA | 4.1 nA | 8.03 nA | 25.2 fA | 965 nA | 408 pA |
 | pfet_01v8_lvt, L 1 | 191 nA | 14.7 pA | 15.2 nA | 84.5 fA | 2 uA | 2.02 nA | 4.61 nA | 13.8 fA | 621 nA | 185 pA |
 | pfet_01v8_lvt, L 0.35, gate at 1.8 V | 2.13 uA | 0.162 fA | 302 nA | 0.00443 fA | 11.1 uA | 19.1 fA | 120 nA | 0.00443 fA | 4.9 uA | 0.00443 fA |

@@ -67,7 +67,7 @@ The pull-up pfet_01v8 is drawn shorter than the NMOS devices, though still longe
 
 ## Write driver pull-down
 
-The plan's pull-down stack puts the WDEN and data devices in series, each with 0.45 V of gate drive. At fs_cold that stack took 558 ns to pull a bitline below 10% of VDD. Each side now has one wide lvt pull-down above the CLK footer, whose gate is a NOR of the data and WDEN's complement on VVDD. The NOR sits off the bitline, so the bitline sees one drain a side, and a read still sees no path from BL to BLB.
+The plan's pull-down stack puts the WDEN and data devices in series, each with 0.45 V of gate drive. At fs_cold that stack took 558 ns to pull a bitline below 10% of VDD. Each side now has one wide lvt pull-down above the footer, whose gate is a NOR on VVDD of the data and WE's complement (last section). The NOR sits off the bitline, so the bitline sees one drain a side, and a read still sees no path from BL to BLB.
 
 ## Sense amplifier output
 
@@ -75,8 +75,20 @@ The set-reset latch behind the arbiter took over 100 ns to turn at fs_cold. The 
 
 ## Level shifter
 
-Each Q is lifted from VVDD to VIO by a current-mirror shifter. IN and its complement sink current from a pfet_01v8 Wilson mirror on VIO, so no PMOS on VIO fights a pull-down of 0.45 V gate drive, and the mirror carries current only while the output moves. An output stage with a skewed threshold drives Q, and CLAMP holds Q low through a pull-up that it also limits.
+Each Q is lifted from VVDD to VIO by a shifter whose input devices only steer current. IN (0 to VDD) can't turn off any PMOS on VIO, so a rising IN pulls a pfet_01v8 diode mirror on VIO that raises a state node, and a falling IN is sensed by an lvt NMOS with VDD on its gate and IN on its source, whose mirror drives a VIO-level pull-down of the state node. A device gated by the state node cuts each branch once the state has moved, so neither static state draws current, and a keeper fed through a diode holds the state without ever fighting a pull-down. CLAMP is lifted to the VIO level by a smaller copy of the same core, which holds the state low while CLAMP is high.
 
 ## WE in the write driver's footer
 
 The write driver gets the WE pin as a port, on an NMOS in series with its CLK footer. WDEN carries about 1.6 pF of write-driver gates, and its fall after a write outlasts the 600 ns precharge phase at the cold corners and even at tt with the first cut's control, so the pull-down gates can still be high when the next CLK rises. With WE in the footer, a read cycle can't pull a bitline whatever WDEN is doing. WE changes only at CLK fall, when the CLK device is already turning off, and both footer gates swing to VIO.
+
+## Clock pin in the row gates, and no WDEN or SAE buffers
+
+At the cold corners every gate on VVDD is slow, because an lvt NMOS with 0.45 V on its gate carries 18.7 nA per um at fs_cold, about what an off lvt PMOS of L 0.35 um leaks there (19.8 nA per um). An NMOS edge that drives the gate of a like device then takes some 100 ns, and the first cut's path from CLK to the wordline has four of them. An lvt NMOS whose gate is at 1.6 V carries 156 uA per um at fs_cold, four orders more (doc/device_currents.md). Every input pin of the macro swings to VIO, so we put the pins themselves on the gates that set the cycle's edges and keep the VVDD logic off the critical paths. The pins' added gate load is the system's to drive, and the datasheet will give each pin's capacitance.
+
+- WLEN is the CLK pin. Each row's NAND3 takes CLK as its third input, with that NMOS at the bottom of the stack, so the row gates are cut the moment CLK falls and open the moment it rises. The predecoded lines settle during the precharge phase and are off the CLK-to-wordline path, which has one NMOS edge (the NAND3 output falling into the driver PMOS gate) and one PMOS edge (the wordline).
+- WLOFF is CLK's complement at the VIO swing, made by one inverter of pfet_01v8 and nfet_01v8 on VIO in ctrl, which gets a VIO port. It drives one small lvt NMOS on every wordline in the decoder's driver stage, so every wordline is pulled low within nanoseconds of CLK fall and held low through the precharge phase and sleep, at any corner. The driver's own NMOS then only holds the unselected wordlines against the driver PMOS leakage during an access. The CLAMP-driven wl_clamp stays as planned for wake-up.
+- LATCH is CLK's complement on VVDD, and the CLK pin itself is the latches' complementary gate. The address and data latches are transparent for the whole precharge phase and close at the CLK rise through devices gated at the VIO swing. No wordline can rise and no driver can write while CLK is low, because the NAND3s and the write drivers' footers take the CLK pin directly, so the latches need no delay behind the wordline fall.
+- WDEN is removed. The footer of CLK and WE pins alone enables a write. Each pull-down gate is a NOR of the latched data and WE's complement, which an inverter in each write driver makes from the WE pin, so the gates are low in every read cycle and move only in the precharge phase, after WE has changed at CLK fall. The restoring pair is enabled by a NAND of the CLK and WE pins on VDD in each write driver. This drops WDEN's 1.6 pF and its slow fall, and the kick and charge sharing of a pull-down gate held high into a read (review findings W1 and W2).
+- SAE is the SE pin. The sense amplifiers' tail, reset and keeper gates swing to VIO, so the tail is a hard switch and the reset PMOS is cut far below its threshold while the amplifier senses.
+
+The ctrl block shrinks to the two inverters (LATCH on VVDD and WLOFF on VIO). The write driver loses its WDEN port, the row decoder's WLEN port becomes CLK and it gains WLOFF, and ctrl loses WE, SE, WLEN, WDEN and SAE. WE is not latched. It must change only after CLK has fallen, which the controller's launch at CLK fall gives, and the datasheet states it as a hold time of WE after CLK fall (review finding C4). A latch on WE in each driver would put about 2 um2 more of gate on LATCH in every column. Devices gated at the VIO swing are drawn at minimum size, because such a gate carries about 150 uA per um and every fF of it is charged to 1.8 V by the system in each cycle (C3). CLK to wordline is budgeted at ss_cold as well as at sf_cold and fs_cold, since its path now has one NMOS and one PMOS edge (C2).
