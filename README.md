@@ -37,7 +37,7 @@ VIO is the 1.6 to 1.95 V logic supply of the system that drives the macro, where
 
 ## Results
 
-All figures are schematic, since the array is not drawn yet. They come from a whole `signoff run` of the tree of commit COMMIT on this 8-core machine, in which the pattern runs at ss_cold, ff_hot, sf_cold and fs_cold were killed for memory (design notes) and were then rerun alone with `signoff sim`. The worst corner of each row is named.
+All figures are schematic, since the array is not drawn yet. They come from the whole `signoff run` that `.ci/run` made on a clean clone of commit 491f647 with an empty HOME, on this 8-core machine, which ended SIGNOFF OPEN. The worst corner of each row is named.
 
 | Row (specification limit) | Figure | Corner | Status |
 |---|---|---|---|
@@ -61,23 +61,24 @@ All figures are schematic, since the array is not drawn yet. They come from a wh
 | wl_level (project): at least 98% | 92.4% | sf_cold | open (99.3% at tt, 95.8% at ff_hot) |
 | write_time (project): at most 950 ns | 1205 ns | fs_cold | open (201 ns at tt) |
 | wl_wake_peak (project): at most 50 mV | 4.6 mV | ff_hot | met |
-| sense_offset (project): sigma at most 5 mV | 4.74 mV (30 samples) | tt | met |
+| sense_offset (project): sigma at most 5 mV | 4.66 mV (30 samples) | tt | met |
 | sense_read (project): 0 errors at the 20 mV split | 0 | every corner | met |
 | sense_read_mismatch (project): 0 errors, fs_cold | 0 in 10 samples | fs_cold | met |
 | sleep_entry_ones (project): every Q high before sleep | 16 bits | ff_hot | met |
 | q_in_sleep (project): at most 100 mV | 1.8 mV | ff_hot | met |
 
-The planted fault (one header finger on SLEEP_N) was caught by sleep_leakage (32.7 uA). The model, logic and flow rows have no bench yet, because the model and the controller are not built. The whole run took 219 CPU minutes (user plus system) and 33 minutes on 8 cores without the four killed pattern runs, which took 97 CPU minutes more when rerun, against a budget of 200 CPU minutes.
+The planted fault (one header finger on SLEEP_N) was caught by sleep_leakage (32.7 uA). The model, logic and flow rows have no bench yet, because the model and the controller are not built. The run took 17198 s of user time and 115 s of system time (289 CPU minutes) and 52 minutes with six runs at once, against a budget of 200 CPU minutes.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make` | the pattern bench at typical and 0.45 V (`signoff sim signoff/sram16x16.toml pattern --corner tt --at vdd=0.45`) |
-| `make test` | the measurement tests, then `signoff run signoff/sram16x16.toml` whole under `/usr/bin/time -v`, then the pending list |
+| `make test` | the measurement tests, then `signoff run signoff/sram16x16.toml -j 6` whole under `/usr/bin/time -v`, then the pending list |
 | `make sweep-l` | the sweep of cell L, which writes doc/cell_sweep.md and doc/snm_vs_l.png |
 | `make device-currents` | the device table of doc/device_currents.md |
 | `make vectors` | the PWL input sequences and the stored words of the benches in tests/cases |
+| `make crossings` | the sense and access benches at the corner crossings of bench/crossings.toml, outside CI (not run yet) |
 
 The project needs `signoff`, the sign-off command installed on the machine, and ngspice. signoff judges every row of the specification over the corners and mismatch, and its last line decides: only SIGNOFF PASS is signed off. While rows are open it ends SIGNOFF OPEN.
 
@@ -86,7 +87,7 @@ The project needs `signoff`, the sign-off command installed on the machine, and 
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file: bitcell, sram_array, row_decoder, wl_clamp, precharge, write_driver, sense_amp, level_shifter, header, ctrl and the top level sram16x16 |
-| bench/ | the ngspice decks, their shared include of the macro with its drivers and loads, and the sequence generator |
+| bench/ | the ngspice decks, their shared include of the macro with its drivers and loads, the sequence generator and the crossing corners |
 | measure/ | the SNM measurement and its tests, the cell L sweep, the device table |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/cases/ | inputs that the project writes itself |

@@ -314,3 +314,5 @@ The whole run of this cut (the tree of the commit that brings the clock pin into
 | sense, one run | 1.5 | 1.2 | 1.3 | 1.5 | 1.4 |
 
 The pattern times at ss_cold, ff_hot, sf_cold and fs_cold come from their rerun, four at once. The sense bench's 40 mismatch samples took 56.9 minutes, since that bench loaded SE with 15 more amplifiers. A capacitor of 210 fF now stands for them, which brings a sense run back to about a third. The sleep run took 7.4 minutes, the power run 1.7 and the planted fault's run 4.3. The wake runs at tt, ff_hot, ss_cold and fs_cold pass their reads and so run all six trials.
+
+The whole run that `.ci/run` made on a clean clone of commit 491f647 with an empty HOME, with `signoff run -j 6`, took 17198 s of user time and 115 s of system time (289 CPU minutes) and 52 minutes of wall time, with at most 2.7 GB in one process, and ended SIGNOFF OPEN. Its six pattern runs gave the same figures as the runs above. The 200-minute budget is missed by about 45%, and the six pattern runs of about 24 minutes each are most of it.
