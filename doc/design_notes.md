@@ -241,6 +241,18 @@ Failures met in those trials, for the next attempt:
 - Cause: at fs_cold an lvt NMOS with 0.45 V on its gate carries about what an off lvt PMOS leaks, so each NMOS edge driving a like gate takes some 100 ns, and the path had four of them.
 - Fix: the CLK pin, at the VIO swing, now sits in every row NAND3 and every write driver footer, WLOFF (CLK's complement on VIO) pulls each wordline low, LATCH is CLK's complement, WDEN is gone and SAE is the SE pin (doc/plan_changes.md, last section, and its review C1 to C5). In the access bench at tt, CLK to wordline fell from 151 to 32 ns, the wordline fall from 522 to 3.7 ns, the access from 380 to 134 ns and the write from 434 to 201 ns (scratch runs of the access bench alone on the integrated macro).
 
+## Decoder sizing on the clock pin
+
+- Failed: in the first sizing of the new decoder (scratch decoder bench with the real wordline loads), three reads at sf_cold selected no row, the selected wordline reached only 74% of VDD at sf_cold and 94% at ss_cold, CLK to wordline was 57 ns at tt, and an unselected wordline rose to 31.5 mV at fs_cold.
+- Cause: the latch's input PMOS of W 1 took QN to only 0.3 V in 500 ns at sf_cold, a W 10 driver PMOS lost its current as the wordline neared VDD, and the NAND3 stack was too narrow at tt.
+- Fix: latch input PMOS of W 10, predecode as NOR2 gates, a driver PMOS of 36 um, a NAND3 stack of W 14, and an NMOS on WLOFF in place of a PMOS on CLK to lift the NAND3 output at CLK fall (1.2 ns of fight with the wordline pull-down against 5 ns). The predecoded lines still dip 70 to 90 mV at CLK rise, which delays the NAND3 output by about 25 ns at sf_cold.
+
+## Level shifter trials
+
+- Failed: a mirror with a cross-coupled latch took 413 and 555 ns at fs_cold, a CLAMP device gated at VDD could not hold Q low against the set branch (Q at 0.99 V at tt), and an NMOS mirror in the reset path drew 0.91 nA from VIO at ff_hot.
+- Cause: the latch nodes loaded the input devices, no gate at VDD level can out-fight a mirror on VIO, and the mirror multiplied the sensor's leakage.
+- Fix: the steering shifter described in doc/plan_changes.md, with its own CLAMP core and a pull_gate comparator in the reset path.
+
 ## Level shifter lost a held 1 at fs_cold
 
 - Failed: after IN went 1, 0 and 1 again within 1 to 2 us and then stayed high, Q fell about 1.1 us later at fs_cold (scratch deck with quick reversals).
