@@ -36,11 +36,17 @@ device-currents:
 	$(PYTHON) measure/device_currents.py doc/device_currents.md
 
 # CROSSINGS
-# The column read and the access bench at VIO and passives set against the transistor corner.
+# The column read and the access bench at VIO and passives set against the transistor corner, the
+# header's cut-off at ff_hot with VIO low, and the wake-up with the passives against the corner.
+# Every command runs, and the target fails if any of them missed a row or could not run.
 CROSSINGS := ff_hot_vio_low,ss_cold_vio_high,ss_cold_passives_low,ff_hot_passives_high
 
 crossings:
-	signoff sim bench/crossings.toml sense access --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings
+	status=0; \
+	signoff sim bench/crossings.toml sense access --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings/columns || status=1; \
+	signoff sim bench/crossings.toml sleep --corner ff_hot_vio_low --samples 0 --out build/crossings/sleep || status=1; \
+	signoff sim bench/crossings.toml wake --corner ss_cold_passives_low,ff_hot_passives_high --samples 0 -j 2 --out build/crossings/wake || status=1; \
+	exit $$status
 
 # GENERATED INPUTS
 vectors:

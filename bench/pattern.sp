@@ -32,7 +32,7 @@ xse sense read_src 0 0 vio vio se_src sky130_fd_sc_hd__and2_1
 set num_threads=1
 option klu
 save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 check expect0 expect1 expect2 expect3 expect4 expect5 expect6 expect7 expect8 expect9 expect10 expect11 expect12 expect13 expect14 expect15 xdut.wl0 xdut.wl1 xdut.wl2 xdut.wl3 xdut.wl4 xdut.wl5 xdut.wl6 xdut.wl7 xdut.wl8 xdut.wl9 xdut.wl10 xdut.wl11 xdut.wl12 xdut.wl13 xdut.wl14 xdut.wl15 xdut.bl0 xdut.blb0 xdut.bl1 xdut.blb1 xdut.bl2 xdut.blb2 xdut.bl3 xdut.blb3 xdut.bl4 xdut.blb4 xdut.bl5 xdut.blb5 xdut.bl6 xdut.blb6 xdut.bl7 xdut.blb7 xdut.bl8 xdut.blb8 xdut.bl9 xdut.blb9 xdut.bl10 xdut.blb10 xdut.bl11 xdut.blb11 xdut.bl12 xdut.blb12 xdut.bl13 xdut.blb13 xdut.bl14 xdut.blb14 xdut.bl15 xdut.blb15 se_pin xdut.vvdd vdd vio
-tran 10n 290u 0 50n
+tran 10n 274u 0 50n
 
 * ERRORS AND SPLIT AT SENSE
 * Q is on VIO, and each read is judged late in its precharge phase, where Q holds.
@@ -41,7 +41,7 @@ let errors = 0
 let reads = 0
 let smallest = 1
 let cycle = 0
-while cycle lt 144
+while cycle lt 136
   let sample = 2u + cycle*2u + 0.95*2u
   meas tran judged find v(check) at=$&sample
   if judged gt 0.5

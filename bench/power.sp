@@ -1,4 +1,4 @@
-Power bench of the 16x16 macro: writes and reads alternating at 1 MHz between two words of opposite data
+Power bench of the 16x16 macro: writes and reads alternating at 1 MHz, every write flipping its word and every read after other data
 .include $ROOT/spice/sram_array.spice
 .include $ROOT/spice/sram16x16.spice
 .include $ROOT/bench/macro.spice
@@ -28,19 +28,19 @@ xse sense read_src 0 0 vio vio se_src sky130_fd_sc_hd__and2_1
 set num_threads=1
 option klu
 save i(vdd) i(vio) i(vmacro_vio) q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 check expect0 expect1 expect2 expect3 expect4 expect5 expect6 expect7 expect8 expect9 expect10 expect11 expect12 expect13 expect14 expect15 xdut.bl0 xdut.blb0 xdut.bl1 xdut.blb1 xdut.bl2 xdut.blb2 xdut.bl3 xdut.blb3 xdut.bl4 xdut.blb4 xdut.bl5 xdut.blb5 xdut.bl6 xdut.blb6 xdut.bl7 xdut.blb7 xdut.bl8 xdut.blb8 xdut.bl9 xdut.blb9 xdut.bl10 xdut.blb10 xdut.bl11 xdut.blb11 xdut.bl12 xdut.blb12 xdut.bl13 xdut.blb13 xdut.bl14 xdut.blb14 xdut.bl15 xdut.blb15 se_pin xdut.vvdd vdd vio
-tran 10n 12u 0 50n
+tran 10n 13u 0 50n
 
 * POWER
-* The first two cycles load the two words, so the average starts at the third.
-meas tran core avg i(vdd) from=4u to=12u
-meas tran outputs avg i(vmacro_vio) from=4u to=12u
+* The first three cycles load the words, so the average starts at the fourth.
+meas tran core avg i(vdd) from=5u to=13u
+meas tran outputs avg i(vmacro_vio) from=5u to=13u
 let power_uw = -(core*v(vdd)[0] + outputs*v(vio)[0])*1e6
 let core_ua = -core*1e6
 let vio_na = -outputs*1e9
 
 * SYSTEM DRIVE
 * The kit buffers and loads on VIO charge the macro's pins, apart from the macro's own VIO.
-meas tran system avg i(vio) from=4u to=12u
+meas tran system avg i(vio) from=5u to=13u
 let system_uw = -(system - outputs)*v(vio)[0]*1e6
 
 * ERRORS AND SPLIT AT SENSE
@@ -50,7 +50,7 @@ let errors = 0
 let reads = 0
 let smallest = 1
 let cycle = 0
-while cycle lt 10
+while cycle lt 11
   let sample = 2u + cycle*1u + 0.95*1u
   meas tran judged find v(check) at=$&sample
   if judged gt 0.5

@@ -20,21 +20,22 @@ va1 a1_src 0 0
 va2 a2_src 0 0
 va3 a3_src 0 0
 vd0 d0_src 0 pwl(0 {vio} 2.4u {vio} 2.402u 0)
-vd1 d1_src 0 pwl(0 {vio} 2.4u {vio} 2.402u 0)
-vd2 d2_src 0 pwl(0 {vio} 2.4u {vio} 2.402u 0)
-vd3 d3_src 0 pwl(0 {vio} 2.4u {vio} 2.402u 0)
-vd4 d4_src 0 pwl(0 {vio} 2.4u {vio} 2.402u 0)
-vd5 d5_src 0 pwl(0 {vio} 2.4u {vio} 2.402u 0)
-vd6 d6_src 0 pwl(0 {vio} 2.4u {vio} 2.402u 0)
-vd7 d7_src 0 pwl(0 {vio} 2.4u {vio} 2.402u 0)
-vd8 d8_src 0 pwl(0 {vio} 2.4u {vio} 2.402u 0)
-vd9 d9_src 0 pwl(0 {vio} 2.4u {vio} 2.402u 0)
-vd10 d10_src 0 pwl(0 {vio} 2.4u {vio} 2.402u 0)
-vd11 d11_src 0 pwl(0 {vio} 2.4u {vio} 2.402u 0)
-vd12 d12_src 0 pwl(0 {vio} 2.4u {vio} 2.402u 0)
-vd13 d13_src 0 pwl(0 {vio} 2.4u {vio} 2.402u 0)
-vd14 d14_src 0 pwl(0 {vio} 2.4u {vio} 2.402u 0)
-vd15 d15_src 0 pwl(0 {vio} 2.4u {vio} 2.402u 0)
+* Every D follows D0, each through its own kit buffer.
+vd1 d1_src d0_src 0
+vd2 d2_src d0_src 0
+vd3 d3_src d0_src 0
+vd4 d4_src d0_src 0
+vd5 d5_src d0_src 0
+vd6 d6_src d0_src 0
+vd7 d7_src d0_src 0
+vd8 d8_src d0_src 0
+vd9 d9_src d0_src 0
+vd10 d10_src d0_src 0
+vd11 d11_src d0_src 0
+vd12 d12_src d0_src 0
+vd13 d13_src d0_src 0
+vd14 d14_src d0_src 0
+vd15 d15_src d0_src 0
 
 * HEADER ALONE, OFF
 xprobe probe_vdd probe_vvdd sleep_pin probe_clamp 0 header

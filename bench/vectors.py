@@ -28,11 +28,16 @@ def pattern():
             words[word] = complement(data) if inverse else data
             cycles.append(("write", word, words[word]))
         cycles += [("read", word, words[word]) for word in range(ROWS)]
-    cycles += [("write", word, 0x0000) for word in range(ROWS)]
+    # only the words that hold a 1 in column 0 need clearing
+    for word in range(ROWS):
+        if words[word] & 1:
+            words[word] = 0x0000
+            cycles.append(("write", word, 0x0000))
     for word in range(ROWS):
         other = (word + 1) % ROWS
-        cycles += [("write", word, 0x0001), ("read", other, 0x0000), ("read", word, 0x0001),
+        cycles += [("write", word, 0x0001), ("read", other, words[other]), ("read", word, 0x0001),
                    ("write", word, 0x0000)]
+        words[word] = 0x0000
     return cycles
 
 
@@ -42,13 +47,13 @@ def access():
 
 
 def power():
-    """Writes and reads alternate between two words of opposite data, so every access swings the bitlines."""
-    first, second = 3, 12
+    """Every write flips its word, and reads of opposite data follow writes of other data, so every access swings the bitlines and Q."""
+    flipped, steady_one, steady_two = 3, 12, 6
     data = CHECKERBOARD
-    cycles = [("write", first, data), ("write", second, complement(data))]
+    cycles = [("write", flipped, data), ("write", steady_one, data), ("write", steady_two, complement(data))]
     for _ in range(2):
-        cycles += [("write", first, data), ("read", second, complement(data)),
-                   ("write", second, complement(data)), ("read", first, data)]
+        cycles += [("write", flipped, complement(data)), ("read", steady_one, data),
+                   ("write", flipped, data), ("read", steady_two, complement(data))]
     return cycles
 
 
@@ -150,8 +155,8 @@ def write_stored(folder, instance="xdut"):
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else "tests/cases"
     sequences = {"pattern": pattern(), "access": access(), "retention": retention()}
-    if len(sequences["pattern"]) != 144:
-        sys.exit(f"the pattern must hold 144 accesses, not {len(sequences['pattern'])}")
+    if len(sequences["pattern"]) != 136:
+        sys.exit(f"the pattern must hold 136 accesses, not {len(sequences['pattern'])}")
     for name, cycles in sequences.items():
         write(name, cycles, folder)
     # the power row is judged at 1 MHz

@@ -65,11 +65,14 @@ let settled = 0
 let wrong = 0
 let earliest = 0
 let latest = 2u
-let when = latest
+let when = 1u
 let found = 0
 let peak = 0
 let trial = 0
-while trial lt 6
+let trials = 6
+* The first read comes 1 us after header on, and 2 us only if that one fails. A pass at 1 us
+* leaves the same four halvings that a first read at 2 us would.
+while trial lt trials
   let read = wake + when
   let stop = read + 1.5u
   alterparam t_read = $&read
@@ -97,6 +100,9 @@ while trial lt 6
     end
   end
   if wrong eq 0
+    if trial eq 0
+      let trials = 5
+    end
     let found = 1
     let valid = settled
     let latest = when
@@ -104,9 +110,13 @@ while trial lt 6
     let earliest = when
   end
   if found eq 0
-    break
+    if when ge latest
+      break
+    end
+    let when = latest
+  else
+    let when = (earliest + latest)/2
   end
-  let when = (earliest + latest)/2
   let trial = trial + 1
 end
 

@@ -66,7 +66,7 @@ Each note gives what failed, its cause and the fix. The runs named are `signoff 
 
 - Failed: the access bench at tt measured 354 ns from CLK rise to wordline rise.
 - Cause: WLEN still waited behind a two-inverter delay meant for the old precharge, and each NAND3 drove the 22 um wordline driver directly through its three-high NMOS stack.
-- Fix: WLEN comes straight from the clock input, and two inverters buffer each NAND3 before the driver.
+- Fix: WLEN comes straight from the clock input, and two inverters buffer each NAND3 before the driver. That was the first cut's decoder. The decoder rebuilt on the CLK pin has no WLEN and drives each wordline driver straight from its NAND3 (see "Every row edge at VVDD strength").
 
 ## Power over its limit: three attempts
 
@@ -80,6 +80,39 @@ The power row (at most 1 uW at tt, 0.5 V, 1 MHz) is not met. Each attempt is a p
 | 4 | this cut: level shifters on VIO, new write driver and sense amplifier, WE in the footer (whole run of commit b66ecf8) | 2.46 uW, of which 2.0 uW from VDD (4.0 uA) and 0.46 uW from VIO (253 nA) |
 
 A split of the supplies in a scratch copy of the run gave 1.3 uA into the precharge, 1.0 uA into the sense amplifiers, 0.6 uA into the control block, 0.4 uA into the write drivers' VVDD side, 0.3 uA into the decoder and 0.15 uA into the array. The precharge current is more than the written bitlines alone need, and its cause is not found yet.
+
+### Where the power of the third cut goes
+
+A split of the supplies in a scratch copy of the power run of commit 491f647 (tt, 0.5 V, 27 C) gave 2.15 uW, against 2.14 uW in that run, since the copy saves more nodes. The active average runs from 4 to 12 us. The idle one runs from 13 to 16 us, with CLK low.
+
+| Branch | Active | Idle | Power |
+|---|---|---|---|
+| Precharge (VDD) | 1072 nA | 0.5 nA | 0.54 uW |
+| Sense amplifiers (VVDD) | 838 nA | 102 nA | 0.42 uW |
+| Write drivers (VVDD) | 825 nA | 97 nA | 0.41 uW |
+| Decoder (VVDD) | 659 nA | 226 nA | 0.33 uW |
+| Level shifters (VIO) | 172 nA | 8 nA | 0.31 uW |
+| Array (VDD) | 109 nA | 110 nA | 0.05 uW |
+| Control, WLOFF (VIO) and LATCH (VVDD) | 27 and 60 nA | 0 nA | 0.08 uW |
+| Write drivers' restoring pair (VDD) | 28 nA | 0 nA | 0.01 uW |
+
+The precharge current is the restoring of bitlines and nothing else. Nothing fights it, and it leaks 0.5 nA. After a write it brings one bitline of each column back from 0 V (1.14 pC, about 140 fF a bitline with the write driver's foot). After a read it brings the low bitline back from 0 V (about 0.83 pC), because the wordline stays up for the whole 0.7 us of CLK high, and the high bitline from about 0.40 V (0.17 pC), since the sense pair's gates take charge from it when SAE rises. The 16 wordline driver PMOS leak 12.9 nA each at tt, 0.5 V (a one-device run), so 0.10 uW in all, not the 0.49 uW that the pending list had estimated. Nearly all of the sense amplifiers' idle current is the arbiter PMOS leaking into the idle pull-downs.
+
+Attempt 5 tried two block changes in scratch copies of the power run and of the access runs at sf_cold and fs_cold. Neither was taken, because the offset, the pattern and the write at every corner were not rerun with them, and the write driver's change departs from the plan's NOR of the latched data and WE's complement.
+
+| Change | Power | Access bench |
+|---|---|---|
+| Write pull-downs and their drive at half size | 1.95 uW | write at fs_cold 1284 ns (1205 ns before), and no split there; rejected |
+| Write driver's gate pull-ups enabled by the WE pin and qualified by the D pin, since in a write after a read with new data the old side's gate rose and fell for nothing | 2.05 uW | write 1194 ns at fs_cold, 391 ns at sf_cold |
+| The same, and the sense amplifier's arbiter supply switched by SAE, with its idle and keeper devices at 2 um | 1.97 uW | access 641 ns at sf_cold and 622 ns at fs_cold, write 1165 ns at fs_cold |
+
+Changes to the plan that were estimated and not built: ending the wordline once the read is sensed (about 0.17 uW of precharge), Q at the VVDD swing with the level shifting in the system (up to 0.31 uW of the macro's VIO), and a separate supply or well bias for the 16 wordline driver PMOS (up to 0.10 uW). All three together leave about 1.4 uW. What remains is mostly the restoring of written bitlines (0.29 uW), the sense amplifiers' own switching and the wordlines, so 1 uW needs a smaller write swing or shorter bitlines. The row stays pending with these attempts.
+
+### Writes that did not flip their word
+
+- Failed: the power run wrote each word with the data it already held, so no cell flipped, and its error count could not catch a broken write.
+- Cause: the sequence alternated two words of opposite data and wrote each back with its own data.
+- Fix: one word is written with the complement of its data in every write, and reads of two steady words of opposite data alternate between the writes, so each read follows a write of other data and Q changes at every read. Power at tt, 0.5 V rose from 2.14 to 2.25 uW (`signoff sim signoff/sram16x16.toml power --corner tt` on the working tree after commit 0cab844).
 
 ## Spurious sense before each read
 
@@ -202,7 +235,28 @@ About three quarters of the analysis time is device evaluation (matrix load). Th
 
 The change of sources moved figures on the first cut. Over the same 10 cycles (5 reads), d_source read no bit wrong, PWL sources with the default trtol read 24 wrong and with a 200 ns step cap 32 wrong, and PWL sources with trtol = 1 read none wrong, with split and droop figures within 0.1 mV and 0.01%. The first cut sensed these reads at a split of 1 to 2 mV, so its decisions hang on the step control. The comparison has to be repeated on a cut that senses at its 20 mV split before the default trtol can be trusted.
 
-Two more trials ran on the pattern's first 20 cycles (42 us) at tt, on a copy of commit 4f32135, two or three runs side by side. The step cap did not matter: 50 ns, 200 ns and 1 us took 279, 281 and 287 s with the same figures. Source edges of 10 ns in place of 2 ns took 268 s against 330 s for the same deck beside it, with no bit wrong in either. Its split read 133 mV against 123 mV, since SE crosses VIO/2 a few ns later. Every bench now uses 10 ns source edges, and the kit buffers still give the pins their own edges.
+Two more trials ran on the pattern's first 20 cycles (42 us) at tt, on a copy of commit 4f32135, two or three runs side by side. The step cap did not matter: 50 ns, 200 ns and 1 us took 279, 281 and 287 s with the same figures. Source edges of 10 ns in place of 2 ns took 268 s against 330 s for the same deck beside it, with no bit wrong in either. Its split read 133 mV against 123 mV, since SE crosses VIO/2 a few ns later. The sequences that bench/vectors.py writes (pattern, access, power and retention) now use 10 ns source edges. The sense, sleep and wake decks write their few edges by hand and keep 2 ns. The kit buffers give every pin its own edges either way.
+
+A third set of trials ran on the pattern deck of commit 491f647, over its first 20 cycles (42 us, 4 reads), copied from the whole run's build folder. These runs lacked signoff's ngspice start-up file (see below), which costs start-up time but not analysis time, and a rerun of the first row with that file gave the same figures and 202 s.
+
+| Setting | Time points | Newton iterations | Analysis s | split_mv | droop_pct |
+|---|---|---|---|---|---|
+| as signed off | 2264 | 11298 | 170 | 205.3 | 15.77 |
+| reltol = 0.002 | 1868 | 9636 | 144 | 196.8 | 14.24 |
+| trtol = 10 | 2097 | 11866 | 178 | 195.1 | 13.54 |
+| chgtol = 1e-13 | 1694 | 11253 | 165 | 195.9 | 14.42 |
+
+Every run read its 64 bits right. No setting keeps the figures within their printed precision, because the droop figure is the lowest VVDD over the time points, and each step sequence samples the narrow dip at the wordline edge differently. The settings stay as they are. The run costs about 15 ms of CPU an iteration (4,100 kit devices, three quarters of it in device load) and about 5 iterations a time point, so the pattern's 113 time points a cycle cost about 8.5 s a cycle.
+
+The comparison of step control was repeated on this cut at fs_cold, where the pattern's smallest split at SE is below 1 mV. The whole pattern deck of that whole run (144 accesses) with `option trtol=1` read all 64 words right, as the run at the default trtol had. Its figures were split_mv 0.77 against 0.52, wl_unselected_mv 30.37 against 30.36 and droop_pct 10.79 against 10.41, and it took 2494 s of analysis and 32353 time points. Over the first 20 cycles, where the smallest split is 34 mV, trtol = 1 gave 34.68 against 34.22 mV and took 311 s against 227 s. The decisions do not hang on the step control, so the default trtol stays. The sub-mV split at fs_cold is a fault of the read there (split row), which the amplifier covers by integrating while SE is high.
+
+Start-up is not the cost inside `signoff run`. The kit's MOS subcircuits hold some 40 model bins each, and ngspice copies every bin for every instance unless `ngbehavior=hsa` is set before the deck is read. Without it the same deck spent 374 s and 3.6 GB in subcircuit expansion, growing about as the square of the device count (1.0, 2.1, 12.9 and 45.5 s for 250, 500, 1000 and 2000 lone nfet_01v8_lvt). signoff's own start-up file sets it, which brings the expansion to 12 s and 2.7 GB. Scratch copies of a signoff deck must be run with that file (SPICE_USERINIT_DIR pointing at build/signoff/sram16x16/spice), or their times mislead.
+
+Two cuts were taken from this:
+- The pattern clears column 0 by writing only the eight words that hold a 1 there, so it makes 136 accesses in place of 144 (about 6% of every pattern run). Every read still follows a read or write of other data.
+- The wake bench reads first at 1 us after header on and tries 2 us only when that read fails. A corner that passes at 1 us runs five trials in place of six, with the same read times after the first trial.
+
+A step cap of 20 ns in place of 2 ns in the wake bench did not shorten its run at tt and moved the wake figure from 717.3 to 709.1 ns, so it was not taken.
 
 ## First decoder redesign
 
@@ -294,6 +348,33 @@ Failures met in those trials, for the next attempt:
 - Failed: in a whole signoff run of this cut the pattern runs at ss_cold, ff_hot, sf_cold and fs_cold ended a minute in with exit code -9, and the kernel log names the OOM killer.
 - Cause: each macro run holds about 2.7 GB, and eight at once, with other runs of ours still on the machine, passed its 23 GB.
 - Fix: `make test` runs `signoff run -j 6`, which keeps six macro runs within about 17 GB. The four pattern runs were rerun alone (`signoff sim ... pattern`, four at once).
+
+## Crossings
+
+`make crossings` runs each block's shortest bench once at the crossings that the five corners miss. The table comes from its three commands on the working tree after commit 0cab844 (schematic, 0.45 V except the sleep run at 0.55 V), beside the figure of the nearest sign-off corner from the whole run of commit 491f647.
+
+| Crossing | Bench and figure | Crossing | Sign-off corner |
+|---|---|---|---|
+| ff_hot, VIO 1.6 V | sleep leakage | 26.2 nA | 26.5 nA (ff_hot) |
+| ff_hot, VIO 1.6 V | Q in sleep, outputs high before sleep | 0.53 mV, 16 | 1.8 mV, 16 (ff_hot) |
+| ff_hot, VIO 1.6 V | column read errors, offset | 0, -0.94 mV | 0, -0.94 mV (ff_hot) |
+| ff_hot, VIO 1.6 V | access, CLK to wordline, write, wordline level | 53.9, 11.8, 87.3 ns, 96.1% | 53, 11, 88 ns, 95.8% (ff_hot) |
+| ss_cold, VIO 1.95 V | column read errors, offset | 0, 0.31 mV | 0, 0.31 mV (ss_cold) |
+| ss_cold, VIO 1.95 V | access, CLK to wordline, write, wordline level | 1093, 129, 706 ns, 99.2% | 1102, 136, 707 ns, 99.1% (ss_cold) |
+| ss_cold, passives low | column read errors, offset | 0, 0.31 mV | 0, 0.31 mV (ss_cold) |
+| ss_cold, passives low | access, CLK to wordline, write, wordline level | 1093, 136, 707 ns, 99.1% | as above |
+| ss_cold, passives low | wake | 1729 ns | 1731 ns (ss_cold) |
+| ff_hot, passives high | column read errors, offset | 0, -0.94 mV | 0, -0.94 mV (ff_hot) |
+| ff_hot, passives high | access, CLK to wordline, write, wordline level | 53.8, 11.2, 88.0 ns, 95.8% | 53, 11, 88 ns, 95.8% (ff_hot) |
+| ff_hot, passives high | wake, largest wordline before the read | 827 ns, 4.3 mV | 827 ns, 4.6 mV (ff_hot) |
+
+No block stopped working at a crossing, and every figure lies within a few percent of its corner's. The rows that miss there (access, CLK to wordline and wordline level, and the wake at ss_cold) miss at their sign-off corner too and are pending for that reason. The input latches take their address at ss_cold with VIO at 1.95 V, and the header holds the macro within its sleep limit at ff_hot with SLEEP at only 1.6 V. Droop comes from the pattern only, which was not run at the crossings, so the wordline level of the access bench stands for it.
+
+## A larger reservoir did not lift the wordline
+
+- Failed: the selected wordline sits at 92.4% of VDD at sf_cold and 95.8% at ff_hot during development (access bench, whole run of commit 491f647), against 98%.
+- Cause: not the reservoir. Six 2 pF MIM capacitors (12 pF) in place of one, in scratch copies of the access runs of that whole run, gave 93.7% at sf_cold and 95.6% at ff_hot, with tacc_ns 733 and 53.0 and clk_wl_ns 333 and 11.2 (745.6, 53.0, 354 and 11.8 with 2 pF). The wordline follows VVDD, and VVDD stays low for as long as the decoder draws current through the header, which at sf_cold is the slow settling of the address path (clk_wl_ns 354). At ff_hot the leakage of the wordline drivers is the likely load, an estimate that no run has split out yet.
+- Fix: none yet. The reservoir stays at 2 pF.
 
 ## CPU time of each bench
 
