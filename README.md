@@ -2,7 +2,7 @@
 
 The macro stores 16 words of 16 bits in 6T cells and reads and writes them at 0.45 V. Its cells are nfet_01v8 and pfet_01v8 devices drawn longer than minimum, which steepens their subthreshold slope and keeps the read noise margin wide at every corner. The array sits on the always-on supply VDD. The periphery sits on a virtual supply VVDD behind a PMOS header that is cut off in sleep, while NMOS clamps hold every wordline and Q low. Every block is a hand-written SPICE subcircuit on the open SKY130 PDK (sky130A under $PDK_ROOT), simulated in ngspice at transistor level.
 
-This is the third cut. The row gates, write drivers and sense amplifiers take the clock and sense-enable pins at the VIO swing, so every edge of the cycle is set by devices with 1.6 V or more on their gates. Retention and the column read hold at every corner. The access, wake and write rows are still open at the cold corners, and power is twice its limit. Every unmet row is listed in signoff/pending with its figure.
+This is the third cut. The row gates, write drivers and sense amplifiers take the clock and sense-enable pins at the VIO swing, so every edge of the cycle is set by devices with 1.6 V or more on their gates. Retention and the column read hold at every corner. The access, wake and write rows are still open at the cold corners, and power is more than twice its limit. Every unmet row is listed in signoff/pending with its figure.
 
 ## Block diagram
 
@@ -37,7 +37,7 @@ VIO is the 1.6 to 1.95 V logic supply of the system that drives the macro, where
 
 ## Results
 
-All figures are schematic, since the array is not drawn yet. They come from the whole `signoff run` that `.ci/run` made on a clean clone of commit 491f647 with an empty HOME, on this 8-core machine, which ended SIGNOFF OPEN. The worst corner of each row is named.
+All figures are schematic, since the array is not drawn yet. They come from the whole `signoff run` that `.ci/run` made on a clean clone of commit 66d1f09 with an empty HOME, on this 8-core machine, which ended SIGNOFF OPEN. The worst corner of each row is named.
 
 | Row (specification limit) | Figure | Corner | Status |
 |---|---|---|---|
@@ -52,10 +52,10 @@ All figures are schematic, since the array is not drawn yet. They come from the 
 | wake: at most 1000 ns | no read within 2 us | sf_cold | open (717 ns at tt, 827 ns at ff_hot, 999 ns at fs_cold, 1731 ns at ss_cold) |
 | retention: 0 errors | 0 of 256 bits | every corner | met |
 | sleep_leakage: at most 50 nA | 26.5 nA (1.2 nA of it from VIO) | ff_hot, 0.55 V | met |
-| power: at most 1 uW | 2.14 uW, and 3.35 uW more that the system's drivers draw from VIO through the pins | tt, 0.5 V, 1 MHz | open |
-| split (project): at least 20 mV | 0.52 mV | fs_cold | open (14.1 mV at ss_cold, 16.1 mV at sf_cold, 197 mV at tt) |
+| power: at most 1 uW | 2.25 uW, and 3.38 uW more that the system's drivers draw from VIO through the pins | tt, 0.5 V, 1 MHz | open |
+| split (project): at least 20 mV | 0.012 mV | fs_cold | open (14.2 mV at ss_cold, 15.9 mV at sf_cold, 197 mV at tt) |
 | wl_unselected (project): at most 50 mV | 30.4 mV | fs_cold | met |
-| droop (project): at most 5% | 23.2% | sf_cold | open (18.2% at tt) |
+| droop (project): at most 5% | 22.2% | sf_cold | open (17.4% at tt) |
 | clk_wordline (project): at most 40 ns | 354 ns | sf_cold | open (32 ns at tt, 11 ns at ff_hot, 88 ns at fs_cold, 136 ns at ss_cold) |
 | wl_fall (project): at most 150 ns | 5.0 ns, no value at fs_cold | ss_cold | open |
 | wl_level (project): at least 98% | 92.4% | sf_cold | open (99.3% at tt, 95.8% at ff_hot) |
@@ -67,7 +67,7 @@ All figures are schematic, since the array is not drawn yet. They come from the 
 | sleep_entry_ones (project): every Q high before sleep | 16 bits | ff_hot | met |
 | q_in_sleep (project): at most 100 mV | 1.8 mV | ff_hot | met |
 
-The planted fault (one header finger on SLEEP_N) was caught by sleep_leakage (32.7 uA). The model, logic and flow rows have no bench yet, because the model and the controller are not built. The run took 17198 s of user time and 115 s of system time (289 CPU minutes) and 52 minutes with six runs at once, against a budget of 200 CPU minutes.
+The planted fault (one header finger on SLEEP_N) was caught by sleep_leakage (32.7 uA). The model, logic and flow rows have no bench yet, because the model and the controller are not built. The run took 18582 s of user time and 129 s of system time (312 CPU minutes) and 56 minutes with six runs at once, against a budget of 200 CPU minutes.
 
 ## Commands
 
@@ -78,7 +78,7 @@ The planted fault (one header finger on SLEEP_N) was caught by sleep_leakage (32
 | `make sweep-l` | the sweep of cell L, which writes doc/cell_sweep.md and doc/snm_vs_l.png |
 | `make device-currents` | the device table of doc/device_currents.md |
 | `make vectors` | the PWL input sequences and the stored words of the benches in tests/cases |
-| `make crossings` | the sense and access benches at the corner crossings of bench/crossings.toml, outside CI (not run yet) |
+| `make crossings` | outside CI: the sense and access benches at the four corner crossings of bench/crossings.toml, the sleep bench at ff_hot with VIO at 1.6 V, and the wake bench with the passives against the transistor corner (doc/design_notes.md, Crossings) |
 
 The project needs `signoff`, the sign-off command installed on the machine, and ngspice. signoff judges every row of the specification over the corners and mismatch, and its last line decides: only SIGNOFF PASS is signed off. While rows are open it ends SIGNOFF OPEN.
 

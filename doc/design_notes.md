@@ -112,7 +112,7 @@ Changes to the plan that were estimated and not built: ending the wordline once 
 
 - Failed: the power run wrote each word with the data it already held, so no cell flipped, and its error count could not catch a broken write.
 - Cause: the sequence alternated two words of opposite data and wrote each back with its own data.
-- Fix: one word is written with the complement of its data in every write, and reads of two steady words of opposite data alternate between the writes, so each read follows a write of other data and Q changes at every read. Power at tt, 0.5 V rose from 2.14 to 2.25 uW (`signoff sim signoff/sram16x16.toml power --corner tt` on the working tree after commit 0cab844).
+- Fix: one word is written with the complement of its data in every write, and reads of two steady words of opposite data alternate between the writes, so each read follows a write of other data and Q changes at every read. Power at tt, 0.5 V rose from 2.14 to 2.25 uW (`signoff sim signoff/sram16x16.toml power --corner tt` on the tree of commit 66d1f09).
 
 ## Spurious sense before each read
 
@@ -351,7 +351,7 @@ Failures met in those trials, for the next attempt:
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench once at the crossings that the five corners miss. The table comes from its three commands on the working tree after commit 0cab844 (schematic, 0.45 V except the sleep run at 0.55 V), beside the figure of the nearest sign-off corner from the whole run of commit 491f647.
+`make crossings` runs each block's shortest bench once at the crossings that the five corners miss. The table comes from its three commands on the tree that became commit 66d1f09, before that commit's last edits to the sleep deck's D sources and the power sequence (schematic, 0.45 V except the sleep run at 0.55 V), beside the figure of the nearest sign-off corner from the whole run of commit 491f647.
 
 | Crossing | Bench and figure | Crossing | Sign-off corner |
 |---|---|---|---|
@@ -409,3 +409,15 @@ The whole run of this cut (the tree of the commit that brings the clock pin into
 The pattern times at ss_cold, ff_hot, sf_cold and fs_cold come from their rerun, four at once. The sense bench's 40 mismatch samples took 56.9 minutes, since that bench loaded SE with 15 more amplifiers. A capacitor of 210 fF now stands for them, which brings a sense run back to about a third. The sleep run took 7.4 minutes, the power run 1.7 and the planted fault's run 4.3. The wake runs at tt, ff_hot, ss_cold and fs_cold pass their reads and so run all six trials.
 
 The whole run that `.ci/run` made on a clean clone of commit 491f647 with an empty HOME, with `signoff run -j 6`, took 17198 s of user time and 115 s of system time (289 CPU minutes) and 52 minutes of wall time, with at most 2.7 GB in one process, and ended SIGNOFF OPEN. Its six pattern runs gave the same figures as the runs above. The 200-minute budget is missed by about 45%, and the six pattern runs of about 24 minutes each are most of it.
+
+The whole run that `.ci/run` made on a clean clone of commit 66d1f09 (136 accesses in the pattern, the wake search from 1 us, the power sequence whose writes flip their word) with an empty HOME took 18582 s of user time and 129 s of system time (312 CPU minutes) and 56 minutes of wall time, with at most 2.7 GB in one process, and ended SIGNOFF OPEN. Its run times in minutes, from each run's deck to its log:
+
+| Bench | tt | ss_cold | ff_hot | sf_cold | fs_cold |
+|---|---|---|---|---|---|
+| pattern, 0.45 V | 24.9 | 26.2 | 25.5 | 27.8 | 26.4 |
+| pattern, 0.40 V | 24.5 | | | | |
+| access | 4.2 | 6.0 | 3.5 | 4.9 | 2.7 |
+| wake | 15.6 | 12.1 | 13.1 | 7.2 | 13.2 |
+| retention | 7.7 | 6.5 | 7.1 | 7.0 | 7.0 |
+
+The sense bench took 19.5 minutes in all (5 corners and 40 mismatch samples), the snm bench 4.3, the sleep run 7.6, the power run 2.5 and the planted fault's run 3.9. Every run took about a tenth longer than in the run of commit 491f647, the wake runs at tt, ff_hot and fs_cold too, although they made five trials in place of six, so the spread between two whole runs on this machine is as large as the cuts of this commit. Every printed figure of the access, wake, retention, sense and snm runs is the same as in that run, and the sleep run's agree within 0.01% (its D sources are now tied to one). The pattern's figures moved with its new order (the split at fs_cold 0.012 mV against 0.52 mV, the droop at sf_cold 22.2% against 23.2%), and the power with its new sequence (2.25 against 2.14 uW). The budget of 200 CPU minutes is missed by about half. Bringing it within reach needs fewer devices in the periphery, since each column carries about 100 devices of write driver, sense amplifier and level shifter beside its 96 cell devices, or fewer time points in the pattern's cycle.
