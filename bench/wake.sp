@@ -69,10 +69,9 @@ let when = 1u
 let found = 0
 let peak = 0
 let trial = 0
-let trials = 6
-* The first read comes 1 us after header on, and 2 us only if that one fails. A pass at 1 us
-* leaves the same four halvings that a first read at 2 us would.
-while trial lt trials
+* The first read comes 1 us after header on, and 2 us only if that one fails. The search ends
+* once the earliest passing read is bracketed within 62.5 ns.
+while trial lt 6
   let read = wake + when
   let stop = read + 1.5u
   alterparam t_read = $&read
@@ -100,19 +99,16 @@ while trial lt trials
     end
   end
   if wrong eq 0
-    if trial eq 0
-      let trials = 5
-    end
     let found = 1
     let valid = settled
     let latest = when
   else
     let earliest = when
   end
+  if latest - earliest lt 70n
+    break
+  end
   if found eq 0
-    if when ge latest
-      break
-    end
     let when = latest
   else
     let when = (earliest + latest)/2
