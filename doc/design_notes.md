@@ -421,3 +421,5 @@ The whole run that `.ci/run` made on a clean clone of commit 66d1f09 (136 access
 | retention | 7.7 | 6.5 | 7.1 | 7.0 | 7.0 |
 
 The sense bench took 19.5 minutes in all (5 corners and 40 mismatch samples), the snm bench 4.3, the sleep run 7.6, the power run 2.5 and the planted fault's run 3.9. Every run took about a tenth longer than in the run of commit 491f647, the wake runs at tt, ff_hot and fs_cold too, although they made five trials in place of six, so the spread between two whole runs on this machine is as large as the cuts of this commit. Every printed figure of the access, wake, retention, sense and snm runs is the same as in that run, and the sleep run's agree within 0.01% (its D sources are now tied to one). The pattern's figures moved with its new order (the split at fs_cold 0.012 mV against 0.52 mV, the droop at sf_cold 22.2% against 23.2%), and the power with its new sequence (2.25 against 2.14 uW). The budget of 200 CPU minutes is missed by about half. Bringing it within reach needs fewer devices in the periphery, since each column carries about 100 devices of write driver, sense amplifier and level shifter beside its 96 cell devices, or fewer time points in the pattern's cycle.
+
+The whole run that `.ci/run` made on a clean clone of commit 9b76c1d (the wake search ending on the width of its bracket, with the same reads) gave the same table of figures, caught the planted fault at 32.7 uA and ended SIGNOFF OPEN. It took 19860 s of user time and 136 s of system time (333 CPU minutes) and 60 minutes of wall time. Its pattern runs took 30 minutes each against 25 to 28 in the run before, with no change to the pattern, which again shows the spread of this machine.
