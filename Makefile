@@ -37,7 +37,8 @@ device-currents:
 
 # CROSSINGS
 # The column read and the access bench at VIO and passives set against the transistor corner, the
-# header's cut-off at ff_hot with VIO low, and the wake-up with the passives against the corner.
+# header's cut-off at ff_hot with VIO low, the wake-up with the passives against the corner, and the
+# pattern at fs and sf, 0.45 V, 70 C.
 # Every command runs, and the target fails if any of them missed a row or could not run.
 CROSSINGS := ff_hot_vio_low,ss_cold_vio_high,ss_cold_passives_low,ff_hot_passives_high
 
@@ -46,6 +47,7 @@ crossings:
 	signoff sim bench/crossings.toml sense access --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings/columns || status=1; \
 	signoff sim bench/crossings.toml sleep --corner ff_hot_vio_low --samples 0 --out build/crossings/sleep || status=1; \
 	signoff sim bench/crossings.toml wake --corner ss_cold_passives_low,ff_hot_passives_high --samples 0 -j 2 --out build/crossings/wake || status=1; \
+	signoff sim bench/crossings.toml pattern --corner fs_hot_vio_low,sf_hot_vio_low --at vdd=0.45 --samples 0 -j 2 --out build/crossings/pattern_hot || status=1; \
 	exit $$status
 
 # GENERATED INPUTS

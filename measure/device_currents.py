@@ -14,6 +14,8 @@ CORNERS = [  # name, process, supply, temperature
     ("ff_hot", "ff", 0.55, 70),
     ("sf_cold", "sf", 0.45, 0),
     ("fs_cold", "fs", 0.45, 0),
+    ("sf_hot", "sf", 0.45, 70),
+    ("fs_hot", "fs", 0.45, 70),
 ]
 
 DEVICES = [  # label, model, polarity, L, gate voltage when off, gate voltage when on

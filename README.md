@@ -4,6 +4,8 @@ The macro stores 16 words of 16 bits in 6T cells and reads and writes them at 0.
 
 This is the third cut. The row gates, write drivers and sense amplifiers take the clock and sense-enable pins at the VIO swing, so every edge of the cycle is set by devices with 1.6 V or more on their gates. Retention and the column read hold at every corner. The access, wake and write rows are still open at the cold corners, and power is more than twice its limit. Every unmet row is listed in signoff/pending with its figure.
 
+Two faults of this cut lie inside the specified range but outside the five corners and the benches. At fs, 0.45 V, 70 C the unselected wordlines rise to about 0.4 V and the pattern reads most bits wrong, because an off lvt driver PMOS leaks more than its lvt NMOS can sink there. After a write, the cell's pull-up takes up to 40 us (sf_cold) to bring the written high node within 2% of VDD, so a read soon after the write of its own word is not yet safe at the cold corners. The cures, a decoder on VIO and a write-to-read spacing, are planned and under review (doc/plan_changes.md), and both faults are listed in signoff/pending.
+
 ## Block diagram
 
 ```
@@ -76,7 +78,7 @@ The planted fault (one header finger on SLEEP_N) was caught by sleep_leakage (32
 | `make` | the pattern bench at typical and 0.45 V (`signoff sim signoff/sram16x16.toml pattern --corner tt --at vdd=0.45`) |
 | `make test` | the measurement tests, then `signoff run signoff/sram16x16.toml -j 6` whole under `/usr/bin/time -v`, then the pending list |
 | `make sweep-l` | the sweep of cell L, which writes doc/cell_sweep.md and doc/snm_vs_l.png |
-| `make device-currents` | the device table of doc/device_currents.md |
+| `make device-currents` | the device table of doc/device_currents.md, at the five corners and at sf and fs, 0.45 V, 70 C |
 | `make vectors` | the PWL input sequences and the stored words of the benches in tests/cases |
 | `make crossings` | outside CI: the sense and access benches at the four corner crossings of bench/crossings.toml, the sleep bench at ff_hot with VIO at 1.6 V, and the wake bench with the passives against the transistor corner (doc/design_notes.md, Crossings) |
 

@@ -92,3 +92,34 @@ At the cold corners every gate on VVDD is slow, because an lvt NMOS with 0.45 V 
 - SAE is the SE pin. The sense amplifiers' tail, reset and keeper gates swing to VIO, so the tail is a hard switch and the reset PMOS is cut far below its threshold while the amplifier senses.
 
 The ctrl block shrinks to the two inverters (LATCH on VVDD and WLOFF on VIO). The write driver loses its WDEN port, the row decoder's WLEN port becomes CLK and it gains WLOFF, and ctrl loses WE, SE, WLEN, WDEN and SAE. WE is not latched. It must change only after CLK has fallen, which the controller's launch at CLK fall gives, and the datasheet states it as a hold time of WE after CLK fall (review finding C4). A latch on WE in each driver would put about 2 um2 more of gate on LATCH in every column. Devices gated at the VIO swing are drawn at minimum size, because such a gate carries about 150 uA per um and every fF of it is charged to 1.8 V by the system in each cycle (C3). CLK to wordline is budgeted at ss_cold as well as at sf_cold and fs_cold, since its path now has one NMOS and one PMOS edge (C2).
+
+## Row decoder on VIO
+
+At fs, 0.45 V, 70 C an off pfet_01v8_lvt of L 0.35 leaks 230 nA per um, while an nfet_01v8_lvt of L 0.5 with 0.45 V on its gate carries 93.5 nA per um (doc/device_currents.md, fs_hot). In a scratch deck of the driver devices alone at fs, 70 C the 36 um driver PMOS of an unselected row leaks 3.0 uA with its wordline at 50 mV, and the 8 um driver NMOS sinks 0.8 uA there. Holding 50 mV by width alone needs about 30 um of NMOS at L 0.5 on every wl_n, with no margin, whose gate the NAND3 stack then can't pull down within the access budget at fs_cold. The predecode NOR2 fails the same way (one off 10 um PMOS against 8 um of NMOS). No ratio of widths or lengths helps, because the lvt PMOS's on-current at sf_cold and its off-current at fs, 70 C differ by only 1.9 to 2.2 times at every L from 0.35 to 1 um.
+
+The cure is the one that the header and the precharge already use, a gate beyond its rail:
+- The address latches, the predecode NOR2 and the row NAND3 move from VVDD to VIO and are drawn in nfet_01v8 and pfet_01v8. Their inputs (A, CLK) are at the VIO swing already, so no level shifter is needed, and at 1.6 V these devices switch in nanoseconds at every corner.
+- The wordline driver stays an inverter whose PMOS source is VVDD, so the wordline still swings to VDD. Its gate wl_n swings 0 to VIO. An unselected row's driver PMOS sits 1.15 V or more beyond cut-off, and its NMOS holds the wordline with the full VIO on its gate.
+- The latches open after a short delay behind CLK fall, so a new address never reaches a NAND3 whose CLK device is still on. The NAND3's own CLK devices end every access at CLK fall, so WLOFF and its pull-downs go.
+- In sleep VIO stays up with CLK low, so every wl_n sits at VIO and every driver NMOS holds its wordline, beside the CLAMP-driven wl_clamp.
+
+The energy is the selected row's wl_n, about 0.1 pF charged to VIO once a cycle (about 0.3 pJ, 0.3 uW at 1 MHz). It replaces the leakage of fifteen 36 um driver PMOS at their gate's rail, about 0.66 uA at tt, 0.45 V (0.3 to 0.4 uW at 0.5 V). The decoder's VIO leakage counts in the sleep row. The decoder is up at wake-up before VVDD, so it drops out of the wake-up path.
+
+## Write-to-read spacing
+
+A flip is not a finished write. After the wordline falls, the written high node is charged by the cell's pfet_01v8 pull-up alone. Of the two ways that remain (architecture, Budgets), we take the spacing, from the power budget term by term:
+- A wordline boosted to VIO in write cycles costs about C_wl x VIO^2 = 1.4 pF x 3.2 V^2, or 4.5 pJ a write, and a 0.4 V top-up from VIO about 1 pJ. At 1 MHz with alternating reads and writes that is 2.3 uW or 0.5 uW, against the 0.08 uW that the budget leaves for a write assist. A boost also needs the high bitline refilled during the write (about 30 nA at sf_cold).
+- A spacing costs no energy. The read of a word must come at least t_WR after the CLK rise of its write. The controller (sram_ctrl) enforces it and the datasheet states it. A read of the word written in the cycle before is forbidden by it.
+
+t_WR is the largest time over the corners, 0 C and 70 C, from the CLK rise of a write to both written nodes within 2% of their rails, with margin. A scratch run of the third cut's access sequence, run on to 60 us, gives the time to the high node at 98% of VDD in the table below (design notes, Restore after a write). The low node is within 2% at the first CLK rise at every corner but fs_cold (about 0.045 V there). The spacing is therefore set by the pull-up at sf_cold, about 40 us, and t_WR would be about 45 us. That is 22 cycles of 2 us, or 45 cycles at 1 MHz.
+
+| Corner | High node at the first CLK rise | CLK rise of the write to the high node at 98% |
+|---|---|---|
+| tt | 0.440 V (98%) | 2.0 us |
+| ff_hot | 0.550 V | 1.4 us |
+| sf, 70 C | 0.450 V | 1.5 us |
+| fs_cold | 0.156 V | 5.8 us |
+| ss_cold | 0.092 V | 22.2 us |
+| sf_cold | 0.112 V | 40.3 us |
+
+At fs, 70 C the run gives no figure, because the unselected wordlines of the third cut disturb the written words there (first section). The access bench measures it at every corner (restore_ns) and reads each written word at t_WR, and the written levels at the first CLK rise after a write stay a row of their own. The pattern and `make random` honour t_WR.
