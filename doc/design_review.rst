@@ -393,3 +393,110 @@ This covers the CLK pin in the row gates, WLOFF, LATCH from CLK, the write drive
      - low
      - Wide devices are sized in block benches at their real widths, not from the table.
      - The block benches of the decoder and write driver.
+
+Review of the third cut and of the fourth-cut plan
+--------------------------------------------------
+
+These are findings R27 to R37 of "Design review of the architecture". None is closed by a run yet. The pending key of each open part is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - At fs, 0.45 V, 70 C the unselected wordlines rise to 0.4 V and the pattern reads 696 of 1024 bits wrong.
+     - high
+     - Decoder on VIO, so wl_n swings beyond the driver PMOS's rail (plan change, reviewed as F1 to F3 below).
+     - Open (row_decoder_vio). Confirmed on this cut by the restore run at fs, 70 C, where a write of zeros never took. The pattern at fs and sf, 70 C is in make crossings.
+   * - R28
+     - A write leaves the cell half-restored at the cold corners, and reads of a word just written fail.
+     - high
+     - Write-to-read spacing, chosen from the power budget (plan change, reviewed as F4 below).
+     - Open (written_levels, write_read_spacing, random_mix). Restore times at every corner are in the design notes (Restore after a write).
+   * - R29
+     - The sense output stage and the level shifter set the cold access.
+     - high
+     - Dual-rail output stage on VIO.
+     - Open (the access row). Not taken up in this cut.
+   * - R30
+     - The access figure waits for the slower word's wordline.
+     - medium
+     - Each read timed from its own wordline, and the address settled within the precharge phase.
+     - Open (access, clk_wordline). Not taken up in this cut.
+   * - R31
+     - Power goes into full-swing reads and a 1.4 pF wordline.
+     - medium
+     - Read wordline ends once sensed, pass width weighed against power, pin capacitance in the datasheet.
+     - Open (power). Not taken up in this cut.
+   * - R32
+     - The sign-off can't land on a 2-core machine.
+     - high
+     - Wake in one run a corner, a leaner column, 200 CPU minutes in all.
+     - Open (ci_two_cores, wake_one_run). Not taken up in this cut.
+   * - R33
+     - No restore option but the boost fits the fs_cold write, and the boost does not fit the power row.
+     - high
+     - The restore is chosen from the power budget on paper: the spacing.
+     - Plan change (Write-to-read spacing). Open as for R28.
+   * - R34
+     - A boosted wordline still leaves the node near 75% at sf_cold.
+     - high
+     - With a boost, the high bitline is refilled at 30 nA or more.
+     - Not needed with the spacing. Stands if the boost is weighed again (F4).
+   * - R35
+     - The restored level was to be measured a cycle late, and 90% was too loose.
+     - high
+     - Levels at the first CLK rise after the write, 98% and 2%.
+     - Open (written_levels). The restore run measures them at the first CLK rise.
+   * - R36
+     - Three 30 ns figures for the output disagreed.
+     - medium
+     - SE to Q a per-corner budget, arbiter to Q within 30 ns.
+     - Open. Not taken up in this cut.
+   * - R37
+     - The dual-rail stage fights its own precharge at every SE fall.
+     - medium
+     - An NMOS footer on SE under each evaluating device.
+     - Open. Not taken up in this cut.
+
+Review of the fourth-cut plan
+-----------------------------
+
+This covers the decoder on VIO and the write-to-read spacing (doc/plan_changes.md, last two sections). The reviewer had no part in the change, read only the specification, the plan and the change with the device table, and showed each fault on its own decks with the kit's devices and its own sizes of latch, decoder and cell. The review ran before any of the change was built. Its cell is not the project's (it does not write at fs_cold), so F4 gives the order of the restore time and its sensitivity to mismatch, not the project's own figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - In sleep at ff_hot (CLK low, VIO 1.95 V) a decoder on VIO with pfet_01v8 at L 0.15 draws 325 nA from VIO, 6.5 times the 50 nA limit before the rest of the macro. One off pfet_01v8 of W 1 and L 0.15 leaks 30 nA at 1.95 V and 1.4 nA at 0.55 V. The device table starts at L 0.25, so the plan could not show it.
+     - high
+     - Every pfet_01v8 on VIO is drawn at L 0.25 or longer (or as pfet_01v8_hvt). The same decoder then leaks 0.18 nA.
+     - Open: the sleep row once the decoder is built (listed as row_decoder_vio).
+   * - F2
+     - At sf_cold, with VVDD an ideal 0.45 V, the 36 um driver PMOS raises the wordline to 50% 133 ns after CLK rise and to 98% only at 438 ns, so the budget's 98% is missed for the whole development window.
+     - medium
+     - With its gate at VIO the driver PMOS no longer leaks (30 pA for 36 um at fs, 70 C), so its width is set by the rise and the wl_n energy alone. At 144 um the 50% point comes at 36 ns and 98% at 115 ns. The width is chosen together with F3.
+     - Open: clk_wordline and wl_level once the decoder is built.
+   * - F3
+     - At tt, 0.5 V, 1 MHz a decoder on VIO draws 0.35 uW from VIO with a fixed address and 0.69 uW with the address alternating between rows 5 and 10, and the wordline adds 0.37 uW on VVDD. The decoder term is then 0.72 to 1.06 uW against its 0.15 uW budget. The plan counted only the driver gate (0.3 uW) and left out the latches, predecode and NAND3 inputs.
+     - high
+     - The decoder term is budgeted from a supply split of the power bench's sequence, latch and predecode devices are drawn at minimum width, and the pass width and driver width are traded against the wordline and wl_n capacitance. The power budget is redone with this term in it.
+     - Open: the power row (already unmet, listed).
+   * - F4
+     - The spacing is set by the cell's pfet_01v8 pull-up below threshold at sf_cold. In the reviewer's cell the high node reaches 98% of VDD 56 us after the write, 105 us with the pull-up's threshold 30 mV higher and 233 us with 60 mV. With a pull-up of L 0.5 the node is still at 0.345 V after 20 ms. The spacing therefore runs to hundreds of cycles at 1 MHz and doubles with every 30 mV of mismatch, so corner runs without mismatch understate it, and with a write every second cycle all 16 words can be waiting at once.
+     - high
+     - t_WR is derived from fixed-seed mismatch samples at sf_cold and at sf and fs, 70 C, with the tail set for 256 cells, and stated in microseconds. sram_ctrl keeps one pending bit a word and a counter, set from a clock-period parameter, that restarts at every write, and stalls a read of a pending word. The datasheet states the stall. If that t_WR is too long for the system, the boosted write wordline is weighed again despite its energy.
+     - Open: listed as write_read_spacing.
+
+The reviewer found sound: with the driver gate at VIO an unselected wordline at fs, 0.45 V, 70 C stays under 1 mV, and the selected one reaches 98% of VDD 10 ns after CLK rise at fs_cold. The driver PMOS with 1.95 V on its gate shows 19 fA per um of gate-induced drain leakage, and no gate in its decks sees more than VIO. The race at CLK fall did not break with the latch opened five VIO inverter delays after CLK fall and CLK fall times of 1 to 30 ns at ff_hot (the new row's wordline peaked below 0.2 mV), but that margin rests on the switching threshold of the first inverter of the latch-enable delay. The energy of a boosted wordline (4.5 pJ a write) and of a 0.4 V top-up (1 pJ) was confirmed.

@@ -4,7 +4,7 @@ The macro stores 16 words of 16 bits in 6T cells and reads and writes them at 0.
 
 This is the third cut. The row gates, write drivers and sense amplifiers take the clock and sense-enable pins at the VIO swing, so every edge of the cycle is set by devices with 1.6 V or more on their gates. Retention and the column read hold at every corner. The access, wake and write rows are still open at the cold corners, and power is more than twice its limit. Every unmet row is listed in signoff/pending with its figure.
 
-Two faults of this cut lie inside the specified range but outside the five corners and the benches. At fs, 0.45 V, 70 C the unselected wordlines rise to about 0.4 V and the pattern reads most bits wrong, because an off lvt driver PMOS leaks more than its lvt NMOS can sink there. After a write, the cell's pull-up takes up to 40 us (sf_cold) to bring the written high node within 2% of VDD, so a read soon after the write of its own word is not yet safe at the cold corners. The cures, a decoder on VIO and a write-to-read spacing, are planned and under review (doc/plan_changes.md), and both faults are listed in signoff/pending.
+Two faults of this cut lie inside the specified range but outside the five corners and the benches. At fs, 0.45 V, 70 C the unselected wordlines rise to about 0.4 V and the pattern reads most bits wrong, because an off lvt driver PMOS leaks more than its lvt NMOS can sink there. After a write, the cell's pull-up takes up to 40 us (sf_cold) to bring the written high node within 2% of VDD, so a read soon after the write of its own word is not yet safe at the cold corners. The cures, a decoder on VIO and a write-to-read spacing, are planned and reviewed but not built (doc/plan_changes.md), and both faults are listed in signoff/pending.
 
 ## Block diagram
 

@@ -381,14 +381,14 @@ No block stopped working at a crossing, and every figure lies within a few perce
 - Failed: the design review of the third cut read 696 of 1024 bits wrong in the pattern at fs, 0.45 V, 70 C, with unselected wordlines at 0.38 to 0.40 V while CLK is high and the unselected predecode lines at 0.16 to 0.27 V (review finding R27). Our restore run below confirms it: at fs, 70 C the write of zeros into word 10 never took, and word 10 still held its ones at the next CLK rise.
 - Cause: an off pfet_01v8_lvt of L 0.35 leaks 230 nA per um at fs, 70 C, and an nfet_01v8_lvt of L 0.5 with 0.45 V on its gate carries 93.5 nA per um (doc/device_currents.md, fs_hot). In a scratch deck of the driver devices alone at fs, 0.45 V, 70 C, with the wordline held at 50 mV, the 36 um driver PMOS leaks 3.02 uA and the 8 um driver NMOS sinks 0.80 uA. One off 10 um predecode PMOS leaks 0.92 uA against 0.70 uA in the 8 um NMOS that holds its line.
 - Analysis: holding 50 mV by width alone takes about 30 um of driver NMOS at L 0.5 with no margin, on every wl_n, which the NAND3 stack can't then pull down within the access budget at fs_cold. A longer PMOS does not help, because its on-current at sf_cold and its off-current at fs, 70 C keep a ratio of 1.9 to 2.2 at every L from 0.35 to 1 um.
-- Fix: planned, not built. The decoder moves to VIO so that wl_n swings beyond the driver PMOS's rail (doc/plan_changes.md, Row decoder on VIO). It is under review, and its block is not drawn yet.
+- Fix: planned, not built. The decoder moves to VIO so that wl_n swings beyond the driver PMOS's rail (doc/plan_changes.md, Row decoder on VIO). It was reviewed (doc/design_review.rst, F1 to F3) and is not built yet.
 
 ## Restore after a write
 
 - Failed: a write leaves its cell half-restored at the cold corners (review finding R28), so a read in the cycle after the write develops almost no split.
 - Cause: the pass device lifts the written high node only to 0.09 to 0.16 V within the access phase at the cold corners, and the pfet_01v8 pull-up charges the rest. The low node is within 2% of VSS at the first CLK rise at every corner but fs_cold (0.049 V there), and at sf_cold and ss_cold it dips to -0.05 to -0.08 V as the wordline falls.
 - Measured: a scratch run of the access sequence of this cut (commit 88e2858, writes of word 5 and word 10, then its two reads), run on to 60 us with `signoff sim` at every corner and at sf and fs, 0.45 V, 70 C. The high node reaches 98% of VDD 2.0 us after the CLK rise of its write at tt, 1.4 us at ff_hot, 1.5 us at sf, 70 C, 5.8 us at fs_cold, 22.2 us at ss_cold and 40.3 us at sf_cold. The two cells of each word gave the same times. The run's first crossing of the low node through 2% is not a restore time, because the later read of the same word lifts that node for a while, so only the high node's times are used.
-- Fix: the write-to-read spacing (doc/plan_changes.md, Write-to-read spacing), chosen from the power budget because a boosted write wordline costs 0.5 to 2.3 uW against the 0.08 uW left for a write assist. It is under review. The access bench does not read at the spacing yet, and the written-level row is not written yet (signoff/pending).
+- Fix: the write-to-read spacing (doc/plan_changes.md, Write-to-read spacing), chosen from the power budget because a boosted write wordline costs 0.5 to 2.3 uW against the 0.08 uW left for a write assist. Its review (doc/design_review.rst, F4) showed the restore time doubling with about every 30 mV of pull-up threshold, so t_WR must come from mismatch samples. The access bench does not read at the spacing yet, and the written-level row is not written yet (signoff/pending).
 
 ## CPU time of each bench
 

@@ -123,3 +123,11 @@ t_WR is the largest time over the corners, 0 C and 70 C, from the CLK rise of a 
 | sf_cold | 0.112 V | 40.3 us |
 
 At fs, 70 C the run gives no figure, because the unselected wordlines of the third cut disturb the written words there (first section). The access bench measures it at every corner (restore_ns) and reads each written word at t_WR, and the written levels at the first CLK rise after a write stay a row of their own. The pattern and `make random` honour t_WR.
+
+### After the review
+
+The review of this change (doc/design_review.rst, F1 to F4) found the wordline hold and the latch race sound and changed four points before anything is built:
+- Every pfet_01v8 on VIO is drawn at L 0.25 or longer, since at L 0.15 a decoder on VIO leaks 325 nA from VIO in sleep at ff_hot.
+- The driver PMOS is no longer limited by its leakage, so its width is chosen for the wordline's rise at sf_cold (36 um reaches 98% only 438 ns after CLK rise) against the wl_n energy.
+- The decoder's power term is taken from a supply split of the power bench's sequence, latches and predecode included, before the decoder is sized. The reviewer's decks put it at 0.72 to 1.06 uW, against 0.15 uW in the budget, so the power budget is redone with it.
+- t_WR comes from fixed-seed mismatch samples at sf_cold and at sf and fs, 70 C, with the tail set for 256 cells, and is stated in microseconds. The restore time doubles with about every 30 mV of pull-up threshold, so the 40 us of the corner run is a floor. sram_ctrl keeps a pending bit a word with a counter that restarts at every write and stalls a read of a pending word, and the datasheet states the stall. If t_WR comes out too long for the system, the boosted write wordline is weighed again.
