@@ -49,6 +49,8 @@ let split_level = 20m
 let wl_fall_ns = -1
 let wl_level_pct = -1
 let write_ns = -1
+let written_high_pct = -1
+let written_low_pct = -1
 tran 2n 10u 0 20n
 let half = 0.5*v(vdd)[0]
 let pin = 0.5*v(vio)[0]
@@ -78,9 +80,43 @@ if written10b - line1 gt write_time
   let write_time = written10b - line1
 end
 
+* WRITTEN LEVELS
+* Each written word is judged at the first CLK rise after its write (word 10's is the read of word 5),
+* by its high node's lowest and its low node's highest level over the two cells.
+meas tran high5a find v(xdut.xarray.xrow5.xcell0.q) at=$&clock1
+meas tran high5b find v(xdut.xarray.xrow5.xcell15.q) at=$&clock1
+meas tran low5a find v(xdut.xarray.xrow5.xcell0.qb) at=$&clock1
+meas tran low5b find v(xdut.xarray.xrow5.xcell15.qb) at=$&clock1
+meas tran clock2 when v(clk_pin)=$&pin rise=3
+meas tran high10a find v(xdut.xarray.xrow10.xcell0.qb) at=$&clock2
+meas tran high10b find v(xdut.xarray.xrow10.xcell15.qb) at=$&clock2
+meas tran low10a find v(xdut.xarray.xrow10.xcell0.q) at=$&clock2
+meas tran low10b find v(xdut.xarray.xrow10.xcell15.q) at=$&clock2
+let lowest_high = high5a
+let highest_low = low5a
+if high5b lt lowest_high
+  let lowest_high = high5b
+end
+if high10a lt lowest_high
+  let lowest_high = high10a
+end
+if high10b lt lowest_high
+  let lowest_high = high10b
+end
+if low5b gt highest_low
+  let highest_low = low5b
+end
+if low10a gt highest_low
+  let highest_low = low10a
+end
+if low10b gt highest_low
+  let highest_low = low10b
+end
+let written_high_pct = lowest_high/v(vdd)[0]*100
+let written_low_pct = highest_low/v(vdd)[0]*100
+
 * FIRST PASS: SPLIT TIME
 * Cycle 2 reads ones (BLB falls), cycle 3 reads zeros (BL falls). SE fires on the reads only.
-meas tran clock2 when v(clk_pin)=$&pin rise=3
 meas tran clock3 when v(clk_pin)=$&pin rise=4
 meas tran fall2 when v(clk_pin)=$&pin fall=3
 meas tran line2 when v(xdut.wl5)=$&half rise=1 from=$&clock2
@@ -164,6 +200,8 @@ echo "se_ns = $&se_ns"
 echo "wl_fall_ns = $&wl_fall_ns"
 echo "wl_level_pct = $&wl_level_pct"
 echo "write_ns = $&write_ns"
+echo "written_high_pct = $&written_high_pct"
+echo "written_low_pct = $&written_low_pct"
 rusage totcputime
 .endc
 .end

@@ -388,7 +388,7 @@ No block stopped working at a crossing, and every figure lies within a few perce
 - Failed: a write leaves its cell half-restored at the cold corners (review finding R28), so a read in the cycle after the write develops almost no split.
 - Cause: the pass device lifts the written high node only to 0.09 to 0.16 V within the access phase at the cold corners, and the pfet_01v8 pull-up charges the rest. The low node is within 2% of VSS at the first CLK rise at every corner but fs_cold (0.049 V there), and at sf_cold and ss_cold it dips to -0.05 to -0.08 V as the wordline falls.
 - Measured: a scratch run of the access sequence of this cut (commit 88e2858, writes of word 5 and word 10, then its two reads), run on to 60 us with `signoff sim` at every corner and at sf and fs, 0.45 V, 70 C. The high node reaches 98% of VDD 2.0 us after the CLK rise of its write at tt, 1.4 us at ff_hot, 1.5 us at sf, 70 C, 5.8 us at fs_cold, 22.2 us at ss_cold and 40.3 us at sf_cold. The two cells of each word gave the same times. The run's first crossing of the low node through 2% is not a restore time, because the later read of the same word lifts that node for a while, so only the high node's times are used.
-- Fix: the write-to-read spacing (doc/plan_changes.md, Write-to-read spacing), chosen from the power budget because a boosted write wordline costs 0.5 to 2.3 uW against the 0.08 uW left for a write assist. Its review (doc/design_review.rst, F4) showed the restore time doubling with about every 30 mV of pull-up threshold, so t_WR must come from mismatch samples. The access bench does not read at the spacing yet, and the written-level row is not written yet (signoff/pending).
+- Fix: the write-to-read spacing (doc/plan_changes.md, Write-to-read spacing), chosen from the power budget because a boosted write wordline costs 0.5 to 2.3 uW against the 0.08 uW left for a write assist. Its review (doc/design_review.rst, F4) showed the restore time doubling with about every 30 mV of pull-up threshold, so t_WR must come from mismatch samples. The access bench does not read at the spacing yet. It now prints the written levels at the first CLK rise after each write (rows written_high and written_low), which stay unmet at the cold corners and at tt (signoff/pending).
 
 ## CPU time of each bench
 
