@@ -62,12 +62,16 @@ All figures are schematic, since the array is not drawn yet. They come from the 
 | wl_fall (project): at most 150 ns | 5.0 ns, no value at fs_cold | ss_cold | open |
 | wl_level (project): at least 98% | 92.4% | sf_cold | open (99.3% at tt, 95.8% at ff_hot) |
 | write_time (project): at most 950 ns | 1205 ns | fs_cold | open (201 ns at tt) |
+| written_high (project): at least 98% | 20.3% (97.8% at tt), from the access bench of commit 4fa60ed | ss_cold | open (23.5% at sf_cold, 34.8% at fs_cold) |
+| written_low (project): at most 2% | 10.8%, from the access bench of commit 4fa60ed | fs_cold | open (within 2% elsewhere) |
 | wl_wake_peak (project): at most 50 mV | 4.6 mV | ff_hot | met |
 | sense_offset (project): sigma at most 5 mV | 4.66 mV (30 samples) | tt | met |
 | sense_read (project): 0 errors at the 20 mV split | 0 | every corner | met |
 | sense_read_mismatch (project): 0 errors, fs_cold | 0 in 10 samples | fs_cold | met |
 | sleep_entry_ones (project): every Q high before sleep | 16 bits | ff_hot | met |
 | q_in_sleep (project): at most 100 mV | 1.8 mV | ff_hot | met |
+
+The written_high and written_low rows come from `signoff sim signoff/sram16x16.toml access` at the five corners on commit 4fa60ed, which gave the same access, write and wordline figures as the whole run. At fs_cold that run has no value for any access row, so its written levels are read from its log.
 
 The planted fault (one header finger on SLEEP_N) was caught by sleep_leakage (32.7 uA). The model, logic and flow rows have no bench yet, because the model and the controller are not built. The run took 18582 s of user time and 129 s of system time (312 CPU minutes) and 56 minutes with six runs at once, against a budget of 200 CPU minutes.
 
