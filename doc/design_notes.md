@@ -370,6 +370,10 @@ Failures met in those trials, for the next attempt:
 
 No block stopped working at a crossing, and every figure lies within a few percent of its corner's. The rows that miss there (access, CLK to wordline and wordline level, and the wake at ss_cold) miss at their sign-off corner too and are pending for that reason. The input latches take their address at ss_cold with VIO at 1.95 V, and the header holds the macro within its sleep limit at ff_hot with SLEEP at only 1.6 V. Droop comes from the pattern only, which was not run at the crossings, so the wordline level of the access bench stands for it.
 
+### Pattern at fs and sf, 0.45 V, 70 C
+
+The pattern line of `make crossings`, run on commit a051ff7 (the circuits of the third cut) with VIO at 1.6 V, read 696 of 1024 bits wrong at fs, 70 C, with the largest unselected wordline at 412 mV, a split of 414 mV at SE and a droop of 14.1%. At sf, 70 C it read none wrong, with 4.6 mV of unselected wordline, 364 mV of split and 17.4% droop. These repeat the review's figures (R27) on the project's own bench. The fs, 70 C failure stays until the decoder on VIO is built (design notes, Unselected wordlines at fs, 70 C).
+
 ## A larger reservoir did not lift the wordline
 
 - Failed: the selected wordline sits at 92.4% of VDD at sf_cold and 95.8% at ff_hot during development (access bench, whole run of commit 491f647), against 98%.
