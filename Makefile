@@ -1,10 +1,11 @@
 CONFIG := signoff/sram16x16.toml
+HOT := signoff/sram16x16_hot.toml
 PYTHON ?= python3
 
 # Six macro runs at once stay within 24 GB (about 2.8 GB each); eight were killed for memory.
 JOBS ?= 6
 
-.PHONY: all pattern test measure-tests signoff pending sweep-l device-currents vectors crossings
+.PHONY: all pattern test measure-tests signoff pending sweep-l device-currents vectors crossings random
 
 all: pattern
 
@@ -21,7 +22,7 @@ measure-tests:
 
 signoff:
 	mkdir -p build
-	/usr/bin/time -v signoff run $(CONFIG) -j $(JOBS) 2> build/signoff_time.txt || { cat build/signoff_time.txt >&2; exit 1; }
+	/usr/bin/time -v sh -c 'status=0; signoff run $(CONFIG) -j $(JOBS) || status=1; signoff run $(HOT) -j $(JOBS) || status=1; exit $$status' 2> build/signoff_time.txt || { cat build/signoff_time.txt >&2; exit 1; }
 	@grep -E 'User time|System time|Elapsed|Maximum resident' build/signoff_time.txt
 
 pending:
@@ -49,6 +50,11 @@ crossings:
 	signoff sim bench/crossings.toml wake --corner ss_cold_passives_low,ff_hot_passives_high --samples 0 -j 2 --out build/crossings/wake || status=1; \
 	signoff sim bench/crossings.toml pattern --corner fs_hot_vio_low,sf_hot_vio_low --at vdd=0.45 --samples 0 -j 2 --out build/crossings/pattern_hot || status=1; \
 	exit $$status
+
+# RANDOM MIX
+# Outside CI. The fixed-seed mix at the five corners and at fs and sf, 70 C, fails if any run fails.
+random:
+	signoff sim bench/random.toml random --corner tt,ss_cold,ff_hot,sf_cold,fs_cold,fs_hot_vio_low,sf_hot_vio_low --at vdd=0.45 --samples 0 -j $(JOBS) --out build/random
 
 # GENERATED INPUTS
 vectors:

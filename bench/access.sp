@@ -24,6 +24,14 @@ vio vio 0 {vio}
 vsense sense 0 pulse(0 {vio} {start + se_delay} 10n 10n {high - se_delay - 20n} {period})
 xse sense read_src 0 0 vio vio se_src sky130_fd_sc_hd__and2_1
 
+* STEP CONTROL
+* A corner every 20 ns through the two writes and the two reads holds the time step there, while
+* the 1 us step limit carries the 92 us of precharge between them, where only the written cells move.
+vpace_write pace_write 0 pulse(0 1 0 19n 19n 1n 40n 175)
+vpace_read pace_read 0 pulse(0 1 {start + 50*period - 500n} 19n 19n 1n 40n 115)
+rpace_write pace_write 0 1meg
+rpace_read pace_read 0 1meg
+
 * WRITTEN CELLS
 * Cycle 0 writes ones into word 5 and cycle 1 zeros into word 10, so both cells start opposite.
 .ic v(xdut.xarray.xrow5.xcell0.q)=0 v(xdut.xarray.xrow5.xcell0.qb)={vdd} v(xdut.xarray.xrow5.xcell15.q)=0 v(xdut.xarray.xrow5.xcell15.qb)={vdd}
@@ -31,8 +39,8 @@ xse sense read_src 0 0 vio vio se_src sky130_fd_sc_hd__and2_1
 
 * OUTPUTS
 * Q starts at 0, so the read of ones in the third cycle raises it whatever state the operating
-* point leaves in the sense latches.
-.ic v(xdut.sensed0)=0 v(xdut.sensed15)=0 v(xdut.xshift0.state)=0 v(xdut.xshift15.state)=0 v(q0)=0 v(q15)=0
+* point leaves in the output latches.
+.ic v(xdut.xshift0.held)=0 v(xdut.xshift15.held)=0 v(q0)=0 v(q15)=0
 
 .control
 set num_threads=1
@@ -51,7 +59,8 @@ let wl_level_pct = -1
 let write_ns = -1
 let written_high_pct = -1
 let written_low_pct = -1
-tran 2n 10u 0 20n
+let spacing_us = -1
+tran 2n 106u 0 1u
 let half = 0.5*v(vdd)[0]
 let pin = 0.5*v(vio)[0]
 let tenth = 0.1*v(vdd)[0]
@@ -81,17 +90,19 @@ if written10b - line1 gt write_time
 end
 
 * WRITTEN LEVELS
-* Each written word is judged at the first CLK rise after its write (word 10's is the read of word 5),
-* by its high node's lowest and its low node's highest level over the two cells.
+* Each written word is judged one period after the CLK rise of its write, where the next access of
+* a back-to-back sequence would begin, by its high node's lowest and its low node's highest level
+* over the two cells.
 meas tran high5a find v(xdut.xarray.xrow5.xcell0.q) at=$&clock1
 meas tran high5b find v(xdut.xarray.xrow5.xcell15.q) at=$&clock1
 meas tran low5a find v(xdut.xarray.xrow5.xcell0.qb) at=$&clock1
 meas tran low5b find v(xdut.xarray.xrow5.xcell15.qb) at=$&clock1
 meas tran clock2 when v(clk_pin)=$&pin rise=3
-meas tran high10a find v(xdut.xarray.xrow10.xcell0.qb) at=$&clock2
-meas tran high10b find v(xdut.xarray.xrow10.xcell15.qb) at=$&clock2
-meas tran low10a find v(xdut.xarray.xrow10.xcell0.q) at=$&clock2
-meas tran low10b find v(xdut.xarray.xrow10.xcell15.q) at=$&clock2
+let next1 = clock1 + 2u
+meas tran high10a find v(xdut.xarray.xrow10.xcell0.qb) at=$&next1
+meas tran high10b find v(xdut.xarray.xrow10.xcell15.qb) at=$&next1
+meas tran low10a find v(xdut.xarray.xrow10.xcell0.q) at=$&next1
+meas tran low10b find v(xdut.xarray.xrow10.xcell15.q) at=$&next1
 let lowest_high = high5a
 let highest_low = low5a
 if high5b lt lowest_high
@@ -114,6 +125,25 @@ if low10b gt highest_low
 end
 let written_high_pct = lowest_high/v(vdd)[0]*100
 let written_low_pct = highest_low/v(vdd)[0]*100
+
+* SPACING
+* The time from the CLK rise of each write to the last moment before the reads when a node of
+* its two cells lies outside 2% of its rail. A cell still outside at the first read leaves the
+* figure at -1.
+let top = 0.98*v(vdd)[0]
+let bottom = 0.02*v(vdd)[0]
+let before = time lt clock2 - 10n
+let outside5 = (v(xdut.xarray.xrow5.xcell0.q) lt top) + (v(xdut.xarray.xrow5.xcell15.q) lt top) + (v(xdut.xarray.xrow5.xcell0.qb) gt bottom) + (v(xdut.xarray.xrow5.xcell15.qb) gt bottom)
+let outside10 = (v(xdut.xarray.xrow10.xcell0.qb) lt top) + (v(xdut.xarray.xrow10.xcell15.qb) lt top) + (v(xdut.xarray.xrow10.xcell0.q) gt bottom) + (v(xdut.xarray.xrow10.xcell15.q) gt bottom)
+let last5 = vecmax(time*(outside5 gt 0)*before)
+let last10 = vecmax(time*(outside10 gt 0)*before)
+let unfinished = vecmax((outside5 + outside10)*(time gt clock2 - 20n)*before)
+if unfinished eq 0
+  let spacing_us = (last5 - clock0)*1e6
+  if last10 - clock1 gt last5 - clock0
+    let spacing_us = (last10 - clock1)*1e6
+  end
+end
 
 * FIRST PASS: SPLIT TIME
 * Cycle 2 reads ones (BLB falls), cycle 3 reads zeros (BL falls). SE fires on the reads only.
@@ -169,7 +199,7 @@ let write_ns = write_time*1e9
 let timing = clock_to_split
 alterparam se_delay = $&timing
 reset
-tran 2n 10u 0 20n
+tran 2n 106u 0 1u
 let half = 0.5*v(vdd)[0]
 let ninety = 0.9*v(vio)[0]
 let tenth = 0.1*v(vio)[0]
@@ -202,6 +232,7 @@ echo "wl_level_pct = $&wl_level_pct"
 echo "write_ns = $&write_ns"
 echo "written_high_pct = $&written_high_pct"
 echo "written_low_pct = $&written_low_pct"
+echo "spacing_us = $&spacing_us"
 rusage totcputime
 .endc
 .end

@@ -397,7 +397,7 @@ This covers the CLK pin in the row gates, WLOFF, LATCH from CLK, the write drive
 Review of the third cut and of the fourth-cut plan
 --------------------------------------------------
 
-These are findings R27 to R37 of "Design review of the architecture". None is closed by a run yet. The pending key of each open part is named.
+These are findings R27 to R37 of "Design review of the architecture". The fourth cut closes R27 and builds the fixes of R28, R29, R30 in part and R37. The pending key of each open part is named, and the runs are those of the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -412,22 +412,22 @@ These are findings R27 to R37 of "Design review of the architecture". None is cl
      - At fs, 0.45 V, 70 C the unselected wordlines rise to 0.4 V and the pattern reads 696 of 1024 bits wrong.
      - high
      - Decoder on VIO, so wl_n swings beyond the driver PMOS's rail (plan change, reviewed as F1 to F3 below).
-     - Open (row_decoder_vio). Confirmed on this cut by the restore run at fs, 70 C, where a write of zeros never took. The pattern at fs and sf, 70 C is in make crossings.
+     - Closed by the decoder on VIO. The rows wl_unselected_hot and predecode_hot of the configuration for fs and sf at 70 C (hold bench, in CI) give 7.5 mV and 2.2 mV of unselected wordline, and the pattern at fs and sf, 0.45 V, 70 C (make crossings) reads no bit wrong.
    * - R28
      - A write leaves the cell half-restored at the cold corners, and reads of a word just written fail.
      - high
      - Write-to-read spacing, chosen from the power budget (plan change, reviewed as F4 below).
-     - Open (written_levels, write_read_spacing, random_mix). Restore times at every corner are in the design notes (Restore after a write).
+     - Built: t_WR = 100 us from mismatch samples of the restore bench (rows restore and restore_mismatch), the access bench reads each word at t_WR (its spacing figure), and make random honours it. Open: written_high and written_low (three attempts recorded), and write_read_spacing for the pattern's walk and sram_ctrl's stall.
    * - R29
      - The sense output stage and the level shifter set the cold access.
      - high
      - Dual-rail output stage on VIO.
-     - Open (the access row). Not taken up in this cut.
+     - Built, since the old stage also failed at fs, 70 C. SE to Q is 46 ns at tt, 90 ns at fs_cold and 198 ns at sf_cold in the sense bench. The access row is still open at the cold corners.
    * - R30
      - The access figure waits for the slower word's wordline.
      - medium
      - Each read timed from its own wordline, and the address settled within the precharge phase.
-     - Open (access, clk_wordline). Not taken up in this cut.
+     - In part. With the decoder on VIO the address settles within a few nanoseconds, and clk_wordline is 2.7 ns at tt and 21 ns at ss_cold. It is still 60 ns at sf_cold, which is the driver's rise. The per-read timing is not built (access).
    * - R31
      - Power goes into full-swing reads and a 1.4 pF wordline.
      - medium
@@ -437,7 +437,7 @@ These are findings R27 to R37 of "Design review of the architecture". None is cl
      - The sign-off can't land on a 2-core machine.
      - high
      - Wake in one run a corner, a leaner column, 200 CPU minutes in all.
-     - Open (ci_two_cores, wake_one_run). Not taken up in this cut.
+     - In part. The wake bench makes one run a corner (1.4 to 1.7 CPU minutes against 12 to 16), and the output stage lost 17 devices a column. The whole run's CPU time is in the design notes (ci_two_cores).
    * - R33
      - No restore option but the boost fits the fs_cold write, and the boost does not fit the power row.
      - high
@@ -452,7 +452,7 @@ These are findings R27 to R37 of "Design review of the architecture". None is cl
      - The restored level was to be measured a cycle late, and 90% was too loose.
      - high
      - Levels at the first CLK rise after the write, 98% and 2%.
-     - Open (written_levels). The restore run measures them at the first CLK rise.
+     - Open (written_high, written_low). The access bench judges each written word one period after the CLK rise of its write.
    * - R36
      - Three 30 ns figures for the output disagreed.
      - medium
@@ -462,7 +462,7 @@ These are findings R27 to R37 of "Design review of the architecture". None is cl
      - The dual-rail stage fights its own precharge at every SE fall.
      - medium
      - An NMOS footer on SE under each evaluating device.
-     - Open. Not taken up in this cut.
+     - Built in the level shifter. Its power share is not split out yet (power).
 
 Review of the fourth-cut plan
 -----------------------------

@@ -2,9 +2,7 @@
 
 The macro stores 16 words of 16 bits in 6T cells and reads and writes them at 0.45 V. Its cells are nfet_01v8 and pfet_01v8 devices drawn longer than minimum, which steepens their subthreshold slope and keeps the read noise margin wide at every corner. The array sits on the always-on supply VDD. The periphery sits on a virtual supply VVDD behind a PMOS header that is cut off in sleep, while NMOS clamps hold every wordline and Q low. Every block is a hand-written SPICE subcircuit on the open SKY130 PDK (sky130A under $PDK_ROOT), simulated in ngspice at transistor level.
 
-This is the third cut. The row gates, write drivers and sense amplifiers take the clock and sense-enable pins at the VIO swing, so every edge of the cycle is set by devices with 1.6 V or more on their gates. Retention and the column read hold at every corner. The access, wake and write rows are still open at the cold corners, and power is more than twice its limit. Every unmet row is listed in signoff/pending with its figure.
-
-Two faults of this cut lie inside the specified range but outside the five corners and the benches. At fs, 0.45 V, 70 C the unselected wordlines rise to about 0.4 V and the pattern reads most bits wrong, because an off lvt driver PMOS leaks more than its lvt NMOS can sink there. After a write, the cell's pull-up takes up to 40 us (sf_cold) to bring the written high node within 2% of VDD, so a read soon after the write of its own word is not yet safe at the cold corners. The cures, a decoder on VIO and a write-to-read spacing, are planned and reviewed but not built (doc/plan_changes.md), and both faults are listed in signoff/pending.
+This is the fourth cut. The row decoder and the output stage run on VIO, so the wordline drivers and the sense decision are held by gates at 1.6 V or more, and the macro now reads and writes at fs and sf, 0.45 V, 70 C as well as at the five corners. A word must not be read sooner than t_WR = 100 us after the CLK rise of its write, because the cell's pull-up finishes the write slowly at the cold corners. The access, wake and power rows are still open, and every unmet row is listed in signoff/pending with its figure.
 
 ## Block diagram
 
@@ -12,12 +10,12 @@ Two faults of this cut lie inside the specified range but outside the five corne
   VDD (always-on) ─────────────┬──────────────────────────┬──────────────┐
   SLEEP (VIO swing) ─► header ─┴─ VVDD                     │              │
                         └─ CLAMP = NAND(not SLEEP, VVDD)   │              │
-  CLK (VIO swing) ─► ctrl ─► LATCH (VVDD), WLOFF (VIO)                    │
-  A[3:0], CLK ─► row_decoder (input latches, NAND3 on CLK) ─► WL[15:0] ─► sram_array (16 x 16 bitcell)
+  CLK (VIO swing) ─► ctrl ─► LATCH (VVDD) for the write drivers           │
+  A[3:0], CLK ─► row_decoder (latches, predecode, NAND3 on VIO; drivers on VVDD) ─► WL[15:0] ─► sram_array (16 x 16 bitcell)
                   wl_clamp (CLAMP) ──────────┘            │ BL/BLB[15:0]
   CLK ─► precharge x16 on VDD ───────────────────────────┤
   D[15:0], WE, CLK ─► write_driver x16 (D latch, CLK and WE footer) ┤
-                    SE ─► sense_amp x16 ─────────────────┴─► level_shifter x16 ─► Q[15:0] (VIO level, 0 in sleep)
+                    SE ─► sense_amp x16 ─────────────────┴─► level_shifter x16 (dual-rail, VIO latch) ─► Q[15:0] (0 in sleep)
 ```
 
 ## Ports
@@ -26,7 +24,7 @@ Two faults of this cut lie inside the specified range but outside the five corne
 |---|---|---|---|
 | VDD | supply | 0.45 to 0.55 V | array, precharge, header, always-on gates, clamps |
 | VSS | ground | | |
-| VIO | supply | 1.6 to 1.95 V | the output level shifters and the WLOFF inverter |
+| VIO | supply | 1.6 to 1.95 V | the row decoder's latches, predecode and row gates, and the output stage |
 | SLEEP | input | VIO | 1 cuts the header off and turns the clamps on |
 | CLK | input | VIO | high is the access phase (70% of the cycle), low is precharge |
 | WE | input | VIO | 1 writes D in the access phase |
@@ -35,7 +33,7 @@ Two faults of this cut lie inside the specified range but outside the five corne
 | D[15:0] | input | VIO | write data, latched at CLK rise |
 | Q[15:0] | output | VIO | read data, held from one sense to the next, 0 in sleep and during wake-up |
 
-VIO is the 1.6 to 1.95 V logic supply of the system that drives the macro, where the PDK's standard cells work. Every input ends on transistor gates, and each Q is lifted from VVDD to VIO by a level shifter with no static current. A and D may change at CLK fall, and WE only once CLK has fallen below VIO/2, because WE is not latched. Sleep is entered and left with CLK low, and SE and WE must be low from before SLEEP rises until the first access after wake-up. VIO must stay up through sleep, because the header is held off by SLEEP at the VIO level. Sensing must complete before CLK falls, since the precharge turns on at that edge.
+VIO is the 1.6 to 1.95 V logic supply of the system that drives the macro, where the PDK's standard cells work. Every input ends on transistor gates. The sense amplifier's two arbiter outputs pull down one of two VIO nodes precharged while SE is low, which sets or clears a VIO latch that SLEEP clears, so the output stage draws no static current. A and D may change at CLK fall, and WE only once CLK has fallen below VIO/2, because WE is not latched. Sleep is entered and left with CLK low, and SE and WE must be low from before SLEEP rises until the first access after wake-up. VIO must stay up through sleep, because the header is held off by SLEEP at the VIO level. Sensing must complete before CLK falls, since the precharge turns on at that edge. A word must not be read sooner than t_WR = 100 us after the CLK rise of its write, at any corner, and reads of other words may come in between.
 
 ## Results
 
@@ -80,11 +78,12 @@ The planted fault (one header finger on SLEEP_N) was caught by sleep_leakage (32
 | Command | What it does |
 |---|---|
 | `make` | the pattern bench at typical and 0.45 V (`signoff sim signoff/sram16x16.toml pattern --corner tt --at vdd=0.45`) |
-| `make test` | the measurement tests, then `signoff run signoff/sram16x16.toml -j 6` whole under `/usr/bin/time -v`, then the pending list |
+| `make test` | the measurement tests, then `signoff run signoff/sram16x16.toml -j 6` and `signoff run signoff/sram16x16_hot.toml -j 6` under one `/usr/bin/time -v`, then the pending list |
 | `make sweep-l` | the sweep of cell L, which writes doc/cell_sweep.md and doc/snm_vs_l.png |
 | `make device-currents` | the device table of doc/device_currents.md, at the five corners and at sf and fs, 0.45 V, 70 C |
 | `make vectors` | the PWL input sequences and the stored words of the benches in tests/cases |
-| `make crossings` | outside CI: the sense and access benches at the four corner crossings of bench/crossings.toml, the sleep bench at ff_hot with VIO at 1.6 V, and the wake bench with the passives against the transistor corner (doc/design_notes.md, Crossings) |
+| `make crossings` | outside CI: the sense and access benches at the four corner crossings of bench/crossings.toml, the sleep bench at ff_hot with VIO at 1.6 V, the wake bench with the passives against the transistor corner, and the pattern at fs and sf, 0.45 V, 70 C |
+| `make random` | outside CI: a fixed-seed mix of 110 reads and writes (tests/cases/random_sources.spice), every read at least t_WR after its word's write, at the five corners and at fs and sf, 0.45 V, 70 C |
 
 The project needs `signoff`, the sign-off command installed on the machine, and ngspice. signoff judges every row of the specification over the corners and mismatch, and its last line decides: only SIGNOFF PASS is signed off. While rows are open it ends SIGNOFF OPEN.
 
@@ -95,7 +94,7 @@ The project needs `signoff`, the sign-off command installed on the machine, and 
 | spice/ | one block a file: bitcell, sram_array, row_decoder, wl_clamp, precharge, write_driver, sense_amp, level_shifter, header, ctrl and the top level sram16x16 |
 | bench/ | the ngspice decks, their shared include of the macro with its drivers and loads, the sequence generator and the crossing corners |
 | measure/ | the SNM measurement and its tests, the cell L sweep, the device table |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configuration, its companion for fs and sf at 70 C, the locked limits and the pending list |
 | tests/cases/ | inputs that the project writes itself |
 | tests/faults/ | the planted faults, as patches |
 | doc/ | design notes, the design review, the changes to the plan, the sweep table and plots |

@@ -385,14 +385,60 @@ The pattern line of `make crossings`, run on commit a051ff7 (the circuits of the
 - Failed: the design review of the third cut read 696 of 1024 bits wrong in the pattern at fs, 0.45 V, 70 C, with unselected wordlines at 0.38 to 0.40 V while CLK is high and the unselected predecode lines at 0.16 to 0.27 V (review finding R27). Our restore run below confirms it: at fs, 70 C the write of zeros into word 10 never took, and word 10 still held its ones at the next CLK rise.
 - Cause: an off pfet_01v8_lvt of L 0.35 leaks 230 nA per um at fs, 70 C, and an nfet_01v8_lvt of L 0.5 with 0.45 V on its gate carries 93.5 nA per um (doc/device_currents.md, fs_hot). In a scratch deck of the driver devices alone at fs, 0.45 V, 70 C, with the wordline held at 50 mV, the 36 um driver PMOS leaks 3.02 uA and the 8 um driver NMOS sinks 0.80 uA. One off 10 um predecode PMOS leaks 0.92 uA against 0.70 uA in the 8 um NMOS that holds its line.
 - Analysis: holding 50 mV by width alone takes about 30 um of driver NMOS at L 0.5 with no margin, on every wl_n, which the NAND3 stack can't then pull down within the access budget at fs_cold. A longer PMOS does not help, because its on-current at sf_cold and its off-current at fs, 70 C keep a ratio of 1.9 to 2.2 at every L from 0.35 to 1 um.
-- Fix: planned, not built. The decoder moves to VIO so that wl_n swings beyond the driver PMOS's rail (doc/plan_changes.md, Row decoder on VIO). It was reviewed (doc/design_review.rst, F1 to F3) and is not built yet.
+- Fix: the decoder now runs on VIO (plan changes, Row decoder on VIO). The address latches, the predecode NOR2 and the row NAND3 are nfet_01v8 and pfet_01v8 at L 0.25, so wl_n swings 0 to VIO and the driver PMOS of an unselected row sits more than 1.1 V past cut-off. The latches open behind a four-inverter copy of CLK, so a new address reaches the row gates only after their CLK devices are off, and WLOFF and its pull-downs are gone. The driver NMOS is an nfet_01v8 of 1 um with VIO on its gate.
+- Measured: the hold bench of the new configuration for fs and sf at 70 C (`signoff sim signoff/sram16x16_hot.toml hold`) gives the largest unselected wordline as 7.5 mV at fs, 70 C and 2.2 mV at sf, 70 C, and the highest unselected predecode line in the access phase at 0.02% and 0.04% of VIO. Its first version judged the predecode lines over the whole run and read 12.7% at fs, 70 C, which was the lines passing through each other while the address changes with CLK low. In the access bench CLK to wordline fell to 2.7 ns at tt, 2.1 ns at fs_cold, 21 ns at ss_cold and 60 ns at sf_cold (32, 88, 136 and 354 ns before), since the address now settles within a few nanoseconds of CLK fall.
+
+## Sense output floated up at fs, 70 C
+
+- Failed: with the decoder on VIO the access bench at fs, 0.45 V, 70 C (`signoff sim bench/crossings.toml access --corner fs_hot_vio_low`) wrote and developed both splits, but Q never moved. An operating point of the same deck showed the sense amplifier's output node at 0.43 V with no read yet, and the level shifter's clamp latch set.
+- Cause: the output stage of the third cut is lvt CMOS on VVDD. The driver PMOS of the sense output (4 um at L 0.35, gate at VVDD) leaks about 0.9 uA at fs, 70 C, while the keeper that holds the output low is two lvt NMOS of 4 um in series with 0.45 V on their gates, about 0.2 uA. No width ratio of the two helps much, because an lvt PMOS that is off at fs, 70 C leaks about twice what it carries when on at sf_cold.
+- Fix: the dual-rail stage of the plan (architecture, the level_shifter row). The arbiter's two outputs now pull down two nodes on VIO that are precharged while SE is low, each through an lvt NMOS of 4/0.75 and a footer on SE, into a VIO latch that SLEEP clears. The sense amplifier loses its set and reset drivers, its Q keeper and its clamp (13 devices), and the shifter goes from 26 devices to 22 (with the restoring pair of "Output stage lost reads at ff_hot"). The sense bench gives SE to Q of 41 ns at tt and 79 ns at fs_cold, with the shifter drawing under 0.1 nA from VIO in either state.
+
+## Arbiter lock-out at fs, 70 C
+
+- Failed: with the dual-rail stage in place, the same access run at fs, 70 C read the ones right and then lost them. Q rose at 6.09 us and fell again within 100 ns, and the later read of zeros found Q already low.
+- Cause: both arbiter outputs rose. The losing output is held low by a lock-out NMOS of 2 um with the winner on its gate, against the off lock-out PMOS of 6 um in series with its input PMOS, which leaks about 1.4 uA at fs, 70 C. The winner rose first (0.43 V against 0.31 V at 6.09 us), so the dual-rail stage saw a set followed by a reset.
+- Fix: the evaluation on VIO keeps the first decision. Each dynamic node's pull-down has an nfet_01v8 gated by the other dynamic node, so the node that falls first cuts the other's path with a gate at VIO. The access bench at fs, 70 C then read both words, with an access of 84.8 ns.
+
+## Output stage lost reads at ff_hot
+
+- Failed: the first run of `make random` on this cut (the dual-rail stage without its restoring pair) read 5 of 832 bits wrong at ff_hot, one bit in each of five reads (cycles 58, 73, 78, 88 and 101), every one with the bitlines split by some 350 mV the right way at SE. The other six conditions read none wrong. The sense bench at ff_hot read right, but drew 4.3 uA from VIO while SE was high.
+- Cause: at ff_hot both arbiter outputs rise for a few nanoseconds after SE before the lock-out acts (0.27 V and 0.12 V 10 ns after SE in the sense bench). The losing dynamic node fell to about 0.93 V before the winner cut its path, and then floated there through the SE window, near the threshold of the latch's NAND. That drew the crowbar current, and in the macro it sometimes cleared the latch that the winner had set.
+- Fix: a pfet_01v8 from each dynamic node to VIO, gated by the other node, so the node that falls first pulls the other back and the pair resolves as a latch. The sense bench then gives 0.12 nA from VIO at ff_hot, and SE to Q of 6.5 ns at ff_hot, 46 ns at tt, 90 ns at fs_cold, 168 ns at ss_cold and 198 ns at sf_cold. `make random` was run again on this netlist (Random mix).
 
 ## Restore after a write
 
 - Failed: a write leaves its cell half-restored at the cold corners (review finding R28), so a read in the cycle after the write develops almost no split.
 - Cause: the pass device lifts the written high node only to 0.09 to 0.16 V within the access phase at the cold corners, and the pfet_01v8 pull-up charges the rest. The low node is within 2% of VSS at the first CLK rise at every corner but fs_cold (0.049 V there), and at sf_cold and ss_cold it dips to -0.05 to -0.08 V as the wordline falls.
 - Measured: a scratch run of the access sequence of this cut (commit 88e2858, writes of word 5 and word 10, then its two reads), run on to 60 us with `signoff sim` at every corner and at sf and fs, 0.45 V, 70 C. The high node reaches 98% of VDD 2.0 us after the CLK rise of its write at tt, 1.4 us at ff_hot, 1.5 us at sf, 70 C, 5.8 us at fs_cold, 22.2 us at ss_cold and 40.3 us at sf_cold. The two cells of each word gave the same times. The run's first crossing of the low node through 2% is not a restore time, because the later read of the same word lifts that node for a while, so only the high node's times are used.
-- Fix: the write-to-read spacing (doc/plan_changes.md, Write-to-read spacing), chosen from the power budget because a boosted write wordline costs 0.5 to 2.3 uW against the 0.08 uW left for a write assist. Its review (doc/design_review.rst, F4) showed the restore time doubling with about every 30 mV of pull-up threshold, so t_WR must come from mismatch samples. The access bench does not read at the spacing yet. It now prints the written levels at the first CLK rise after each write (rows written_high and written_low), which stay unmet at the cold corners and at tt (signoff/pending).
+- Fix: the write-to-read spacing (plan changes, Write-to-read spacing), chosen from the power budget because a boosted write wordline costs 0.5 to 2.3 uW against the 0.08 uW left for a write assist. A read of a word must come at least t_WR = 100 us after the CLK rise of its write.
+- Spacing from mismatch: bench/restore.sp writes one cell from the opposite state on its column's own write driver and precharge with 116 fF a bitline, and times both nodes into 2% of their rails from the wordline rise. Without mismatch it gives 2.0 us at tt, 0.07 us at ff_hot, 3.2 us at fs_cold, 14.1 us at ss_cold, 31.2 us at sf_cold, and 1.5 and 1.4 us at sf and fs, 70 C. With fixed-seed mismatch samples (`signoff sim` of a scratch configuration with a samples row, seeds 1 to N) ln(restore_us) has a sigma of 0.200 at sf_cold (300 samples), 0.165 at ss_cold and 0.351 at fs_cold (100 each), and under 0.02 at 70 C. At sf_cold the mean plus 4 sigma is 69 us. The macro's nominal time there is 1.3 times the bench's (40.3 us), so the same spread gives 90 us, and 96 us with the upper end of sigma's 95% interval. We take 4 sigma because each cell restores through either of its two pull-ups, so a macro holds 512 draws, and set t_WR at 100 us. sf_cold sets it, and ss_cold gives 43 us on the same basis.
+- In the macro: the access bench now writes words 5 and 10, leaves CLK low for 48 cycles, and reads each word exactly 100 us after the CLK rise of its write. Its spacing figure, the time from the CLK rise of a write until both nodes of its two cells stay within 2% of their rails, is 2.0 us at tt, 3.3 us at fs_cold, 14.2 us at ss_cold and 31.3 us at sf_cold (`signoff sim signoff/sram16x16.toml access` at each corner on this cut). The restore rows hold the one-cell figure to 100 us at every corner and at sf_cold under 30 mismatch samples.
+- Not covered: the pattern's walk still reads a word 4 us after its write, sooner than the spacing allows, and sram_ctrl, which must stall such a read, is not written yet.
+
+## Access bench step over the spacing
+
+- Failed: with the spacing in the access bench, a run lasts 106 us, and with its 20 ns step limit an access run took 9.3 to 9.9 CPU minutes against 3 to 6 before. A first cure, a 1 us step limit with a train of zero-width pulses to hold the step near the writes and reads, gave a write time of 243.4 ns at tt against 221.5 ns.
+- Cause: a pulse of zero width gives the simulator no corners to stop at, so the step grew through the write. Scratch runs of the first 4.1 us of the tt run gave 221.5 ns with a 20 ns limit, 221.7 ns with 5 ns and 222.2 ns with 2 ns, so the 20 ns limit had converged.
+- Fix: the pulses have a width of 1 ns and a corner every 19 to 20 ns through the two writes and the two reads, under a 1 us step limit. The same scratch run gave 222.7 ns with these pulses and 222.2 ns with corners every 9 to 10 ns.
+
+## Write lost at fs_cold under mismatch
+
+- Failed: in the restore bench's 100 mismatch samples at fs_cold, seed 42 flipped 52 ns before the wordline fell and then returned to its old state.
+- Cause: the flip at fs_cold takes 1181 ns on average with a sigma of 64 ns, so the wordline fall at 1.4 us lies only 3.1 sigma out. This is the write_time row at fs_cold (1204 ns against 950 ns), seen under mismatch.
+- Fix: none yet. It stays with the write_time row in the pending list.
+
+## Written levels: three attempts
+
+The rows written_high (at least 98% of VDD) and written_low (at most 2%) judge each written word one period after the CLK rise of its write. The access bench on this cut gives a high node of 97.5% at tt, 54.4% at fs_cold, 24.6% at sf_cold and 21.1% at ss_cold. The pass NMOS lifts the node only partway in the access phase and the pfet_01v8 pull-ups need microseconds for the rest. Three attempts were made on the one-cell restore bench with an added figure for each node one period after the write, on scratch copies of the cell and driver, at the nominal corners without mismatch. The drawn cell gives 97.9%, 21.6%, 26.1% and 57.5% there (tt, ss_cold, sf_cold, fs_cold), a flip of 1168 ns at fs_cold and a read SNM of 55.5 mV at sf_cold.
+
+| Attempt | Written high, tt / ss_cold / sf_cold / fs_cold | What it breaks |
+|---|---|---|
+| 1. pfet_01v8 pull-up of 23 fingers of 1/0.15 a side, the fewest that reach 98% at sf_cold | not written / 10.1% / 98.1% / not written | The cell no longer writes at tt, ss_cold or fs_cold, and at fs_cold not even with BL at 0 V in a DC test. 256 cells leak 7986 nA at ff_hot against the macro's 50 nA sleep limit. |
+| 2. pfet_01v8_lvt pull-up of 0.42/0.42 a side, the weakest lvt size that reaches 98% at sf_cold | not written / 99.99% / 98.8% / not written | No write at tt or fs_cold, a flip of 1126 ns at ss_cold, read SNM of 28.4 mV at fs_cold and 0 C, and 6356 nA of leakage for 256 cells at ff_hot. |
+| 3. the drawn cell with its wordline at VIO during writes, the high bitline refilled by a driver copy with its restoring pair at L 0.35 | 97.1% / 74.1% / 50.0% / 99.9% | The falling wordline couples 0.24 to 0.30 V out of the high node through the pass gate, so even an ideal bitline leaves 72.7% at sf_cold. It costs 4.5 pJ a write at 1.8 V, 2.3 uW at 1 MHz with alternating reads and writes, against 0.08 uW for a write assist and 1 uW for the whole power row. It does fix the fs_cold write (23.5 ns). |
+
+A pull-up that restores the node within a period at sf_cold overpowers the pass device at fs_cold, because the slow NMOS and fast PMOS of fs move the write ratio the wrong way, and a boost loses the level again as the wordline falls. The rows stay unmet with these figures, and the spacing carries the restore.
 
 ## CPU time of each bench
 

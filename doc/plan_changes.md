@@ -131,3 +131,10 @@ The review of this change (doc/design_review.rst, F1 to F4) found the wordline h
 - The driver PMOS is no longer limited by its leakage, so its width is chosen for the wordline's rise at sf_cold (36 um reaches 98% only 438 ns after CLK rise) against the wl_n energy.
 - The decoder's power term is taken from a supply split of the power bench's sequence, latches and predecode included, before the decoder is sized. The reviewer's decks put it at 0.72 to 1.06 uW, against 0.15 uW in the budget, so the power budget is redone with it.
 - t_WR comes from fixed-seed mismatch samples at sf_cold and at sf and fs, 70 C, with the tail set for 256 cells, and is stated in microseconds. The restore time doubles with about every 30 mV of pull-up threshold, so the 40 us of the corner run is a floor. sram_ctrl keeps a pending bit a word with a counter that restarts at every write and stalls a read of a pending word, and the datasheet states the stall. If t_WR comes out too long for the system, the boosted write wordline is weighed again.
+
+### As built
+
+- The decoder is built as planned, with every VIO device at L 0.25 or longer. The driver PMOS stays at 36 um for now, since its width is weighed against the wl_n energy in the power and access work that follows. The decoder's power term has not been split out of the power bench yet.
+- The latches open behind a four-inverter copy of CLK (L 1 devices), through a NOR of CLK and that copy, and close at CLK rise.
+- The output stage of the sense amplifier failed at fs, 70 C once the wordlines held, so the dual-rail stage of the plan was built in the same cut (design notes, Sense output floated up at fs, 70 C). Its two evaluation paths cut each other with gates at VIO, since the arbiter's lock-out does not hold the losing output low at fs, 70 C (design notes, Arbiter lock-out at fs, 70 C).
+- t_WR is 100 us (design notes, Restore after a write). The access bench reads each of its two words exactly t_WR after its write, with CLK low in between.
