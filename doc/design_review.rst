@@ -422,7 +422,7 @@ These are findings R27 to R37 of "Design review of the architecture". The fourth
      - The sense output stage and the level shifter set the cold access.
      - high
      - Dual-rail output stage on VIO.
-     - Built, since the old stage also failed at fs, 70 C. SE to Q is 46 ns at tt, 90 ns at fs_cold and 198 ns at sf_cold in the sense bench. The access row is still open at the cold corners.
+     - Built, since the old stage also failed at fs, 70 C. SE to Q is 41 ns at tt and 79 ns at fs_cold in the sense bench. At ff_hot the stage still loses a read now and then, because both arbiter outputs rise early (output_stage_ff_hot). The access row is still open at the cold corners.
    * - R30
      - The access figure waits for the slower word's wordline.
      - medium
@@ -437,7 +437,7 @@ These are findings R27 to R37 of "Design review of the architecture". The fourth
      - The sign-off can't land on a 2-core machine.
      - high
      - Wake in one run a corner, a leaner column, 200 CPU minutes in all.
-     - In part. The wake bench makes one run a corner (1.4 to 1.7 CPU minutes against 12 to 16), and the output stage lost 17 devices a column. The whole run's CPU time is in the design notes (ci_two_cores).
+     - In part. The wake bench makes one run a corner (1.4 to 1.7 CPU minutes against 12 to 16), and the output stage has 19 devices fewer a column. The whole run's CPU time is in the design notes (ci_two_cores).
    * - R33
      - No restore option but the boost fits the fs_cold write, and the boost does not fit the power row.
      - high

@@ -9,13 +9,6 @@ xcross_set set_n reset_n eval_set VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29
 xeval_set eval_set SET foot_set VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L 0.75 carries the most per um at fs_cold; W 4 keeps the arbiter's load near its old one
 xfoot_set foot_set SE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cuts the evaluation at SE fall, before the arbiter resets
 xpre_reset reset_n SE VIO VIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* RESTORE
-* At ff_hot both arbiter outputs rise for a few nanoseconds before the lock-out acts, so the losing
-* node fell partway and then floated near the latch's threshold. The node that falls first now
-* pulls the other back to VIO, and the pair resolves as a latch.
-xrestore_set set_n reset_n VIO VIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrestore_reset reset_n set_n VIO VIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcross_reset reset_n set_n eval_reset VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xeval_reset eval_reset RESET foot_reset VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfoot_reset foot_reset SE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -392,7 +392,7 @@ The pattern line of `make crossings`, run on commit a051ff7 (the circuits of the
 
 - Failed: with the decoder on VIO the access bench at fs, 0.45 V, 70 C (`signoff sim bench/crossings.toml access --corner fs_hot_vio_low`) wrote and developed both splits, but Q never moved. An operating point of the same deck showed the sense amplifier's output node at 0.43 V with no read yet, and the level shifter's clamp latch set.
 - Cause: the output stage of the third cut is lvt CMOS on VVDD. The driver PMOS of the sense output (4 um at L 0.35, gate at VVDD) leaks about 0.9 uA at fs, 70 C, while the keeper that holds the output low is two lvt NMOS of 4 um in series with 0.45 V on their gates, about 0.2 uA. No width ratio of the two helps much, because an lvt PMOS that is off at fs, 70 C leaks about twice what it carries when on at sf_cold.
-- Fix: the dual-rail stage of the plan (architecture, the level_shifter row). The arbiter's two outputs now pull down two nodes on VIO that are precharged while SE is low, each through an lvt NMOS of 4/0.75 and a footer on SE, into a VIO latch that SLEEP clears. The sense amplifier loses its set and reset drivers, its Q keeper and its clamp (13 devices), and the shifter goes from 26 devices to 22 (with the restoring pair of "Output stage lost reads at ff_hot"). The sense bench gives SE to Q of 41 ns at tt and 79 ns at fs_cold, with the shifter drawing under 0.1 nA from VIO in either state.
+- Fix: the dual-rail stage of the plan (architecture, the level_shifter row). The arbiter's two outputs now pull down two nodes on VIO that are precharged while SE is low, each through an lvt NMOS of 4/0.75 and a footer on SE, into a VIO latch that SLEEP clears. The sense amplifier loses its set and reset drivers, its Q keeper and its clamp (13 devices), and the shifter goes from 26 devices to 20. The sense bench gives SE to Q of 41 ns at tt and 79 ns at fs_cold, with the shifter drawing under 0.1 nA from VIO in either state at those corners (at ff_hot see Output stage loses reads at ff_hot).
 
 ## Arbiter lock-out at fs, 70 C
 
@@ -400,11 +400,13 @@ The pattern line of `make crossings`, run on commit a051ff7 (the circuits of the
 - Cause: both arbiter outputs rose. The losing output is held low by a lock-out NMOS of 2 um with the winner on its gate, against the off lock-out PMOS of 6 um in series with its input PMOS, which leaks about 1.4 uA at fs, 70 C. The winner rose first (0.43 V against 0.31 V at 6.09 us), so the dual-rail stage saw a set followed by a reset.
 - Fix: the evaluation on VIO keeps the first decision. Each dynamic node's pull-down has an nfet_01v8 gated by the other dynamic node, so the node that falls first cuts the other's path with a gate at VIO. The access bench at fs, 70 C then read both words, with an access of 84.8 ns.
 
-## Output stage lost reads at ff_hot
+## Output stage loses reads at ff_hot
 
-- Failed: the first run of `make random` on this cut (the dual-rail stage without its restoring pair) read 5 of 832 bits wrong at ff_hot, one bit in each of five reads (cycles 58, 73, 78, 88 and 101), every one with the bitlines split by some 350 mV the right way at SE. The other six conditions read none wrong. The sense bench at ff_hot read right, but drew 4.3 uA from VIO while SE was high.
-- Cause: at ff_hot both arbiter outputs rise for a few nanoseconds after SE before the lock-out acts (0.27 V and 0.12 V 10 ns after SE in the sense bench). The losing dynamic node fell to about 0.93 V before the winner cut its path, and then floated there through the SE window, near the threshold of the latch's NAND. That drew the crowbar current, and in the macro it sometimes cleared the latch that the winner had set.
-- Fix: a pfet_01v8 from each dynamic node to VIO, gated by the other node, so the node that falls first pulls the other back and the pair resolves as a latch. The sense bench then gives 0.12 nA from VIO at ff_hot, and SE to Q of 6.5 ns at ff_hot, 46 ns at tt, 90 ns at fs_cold, 168 ns at ss_cold and 198 ns at sf_cold. `make random` was run again on this netlist (Random mix).
+- Failed: the first run of `make random` on this cut read 5 of 832 bits wrong at ff_hot, one bit in each of five reads (cycles 58, 73, 78, 88 and 101), every one with the bitlines split by some 350 mV the right way at SE. The other six conditions read none wrong. The sense bench at ff_hot reads right, but draws 4.3 uA from VIO while SE is high.
+- Cause: at ff_hot both arbiter outputs rise for a few nanoseconds after SE before the lock-out acts (0.27 V and 0.12 V 10 ns after SE in the sense bench). The losing dynamic node falls to about 0.93 V before the winner cuts its path, and then floats there through the SE window, near the threshold of the latch's NAND. That draws the crowbar current, and in the macro it sometimes clears the latch that the winner has set.
+- First attempt, failed: a pfet_01v8 from each dynamic node to VIO, gated by the other node, so that the node that falls first pulls the other back. The sense bench read right at the five corners with 0.12 nA from VIO at ff_hot, but `make random` on it read 32 of 832 bits wrong at tt, in five reads that each kept Q's old value on every bit that should have changed. We take it that a dip of either node from the early rise turned on the other's restoring PMOS, which with VIO on its gate holds a node against an evaluating NMOS with 0.45 V on its gate at every corner.
+- Second attempt, failed: the restoring PMOS driven through two inverters from the other node, the first with a weak PMOS (0.42/2) and a strong NMOS (2/0.25), whose switching point is 0.52 to 0.61 V at the five corners, so that only a node below about a third of VIO restores the other. The sense bench read right at the five corners with SE to Q of 7.9 ns at ff_hot, 56 ns at tt and 212 ns at sf_cold, but `make random` on it read 19 bits wrong at tt and 12 at ff_hot, and none at the other five conditions. Why the reads fail at tt with this restore is not yet understood, and no waveform of a failing read was examined.
+- State: both attempts were taken out again, and the macro keeps the stage of the first random run, whose only known miss is ff_hot. The cure belongs in the arbiter, whose two outputs must not both rise at any corner (the losing output also rises at fs, 70 C, see Arbiter lock-out at fs, 70 C), and it is listed in signoff/pending (output_stage_ff_hot).
 
 ## Restore after a write
 
