@@ -39,8 +39,8 @@ rpace_read pace_read 0 1meg
 
 * OUTPUTS
 * Q starts at 0, so the read of ones in the third cycle raises it whatever state the operating
-* point leaves in the output latches.
-.ic v(xdut.xshift0.held)=0 v(xdut.xshift15.held)=0 v(q0)=0 v(q15)=0
+* point leaves in the sense latches.
+.ic v(xdut.sensed0)=0 v(xdut.sensed15)=0 v(xdut.xshift0.state)=0 v(xdut.xshift15.state)=0 v(q0)=0 v(q15)=0
 
 .control
 set num_threads=1

@@ -16,7 +16,7 @@ vdd vdd 0 {vdd}
 vvdd vvdd 0 {vdd}
 vio vio 0 {vio}
 vio_sys vio_sys 0 {vio}
-vio_test vio_test 0 {vio}
+vio_clamp vio_clamp 0 {vio}
 vss vss 0 0
 
 * COLUMN
@@ -60,14 +60,15 @@ vse se_src 0 pwl(0 0 170n 0 172n {vio} 770n {vio} 772n 0 {period + 170n} 0 {peri
 xbuf_se se_src vss vss vio_sys vio_sys sae sky130_fd_sc_hd__buf_2
 csae_others sae vss 210f
 
-* SLEEP
-* SLEEP is high at the start, as through wake-up, which clears the output latch to Q = 0.
-vsleep sleep_src 0 pwl(0 {vio} 20n {vio} 22n 0)
-xbuf_sleep sleep_src vss vss vio_sys vio_sys sleep sky130_fd_sc_hd__buf_2
+* CLAMP
+* CLAMP starts high, as the header holds it through wake-up, which resets the latch to Q = 0.
+vclamp clamp_in 0 pwl(0 0 20n 0 22n {vdd})
+xclamp_n clamp clamp_in vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the header's two W 16 NMOS in series
+xclamp_p clamp clamp_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * UNDER TEST
-xsense bl blb sae win_bl win_blb vvdd vss sense_amp
-xshift win_bl win_blb sae sleep q vio vss level_shifter
+xsense bl blb sae clamp q_sense vvdd vss sense_amp
+xshift q_sense clamp q vio vdd vss level_shifter
 xload q vss vss vio_sys vio_sys q_load sky130_fd_sc_hd__inv_1
 
 * INPUT LOAD
@@ -75,17 +76,13 @@ xload q vss vss vio_sys vio_sys q_load sky130_fd_sc_hd__inv_1
 vprobe_vvdd probe_vvdd 0 {vdd}
 vprobe_bl probe_bl 0 pwl(0 {vdd - 0.01} 100n {vdd - 0.01} 101n {vdd})
 vprobe_sae probe_sae 0 pwl(0 0 200n 0 202n {vio})
-xprobe probe_bl vdd probe_sae probe_win_bl probe_win_blb probe_vvdd vss sense_amp
+xprobe probe_bl vdd probe_sae vss probe_q probe_vvdd vss sense_amp
 
-* SLEEP TEST
-* A second output latch holds Q = 1, then SLEEP rises while SE and the arbiter outputs sweep.
-vtest_set test_set 0 pwl(0 0 40n 0 42n {vdd} 300n {vdd} 302n 0 1000n 0 1700n {vdd})
-vtest_reset test_reset 0 pwl(0 0 1200n 0 1900n {vdd})
-vtest_se test_se_src 0 pwl(0 0 30n 0 32n {vio} 310n {vio} 312n 0 500n 0 502n {vio} 2000n {vio} 2002n 0)
-xbuf_test_se test_se_src vss vss vio_sys vio_sys test_se sky130_fd_sc_hd__buf_2
-vtest_sleep test_sleep_src 0 pwl(0 0 400n 0 402n {vio})
-xbuf_test_sleep test_sleep_src vss vss vio_sys vio_sys test_sleep sky130_fd_sc_hd__buf_2
-xtest test_set test_reset test_se test_sleep test_q vio_test vss level_shifter
+* CLAMP TEST
+* A second level shifter holds Q = 1, then CLAMP rises and IN sweeps its whole range.
+vtest_in test_in 0 pwl(0 {vdd} 300n {vdd} 1000n 0 1700n {vdd})
+vtest_clamp test_clamp 0 pwl(0 0 100n 0 102n {vdd})
+xtest test_in test_clamp test_q vio_clamp vdd vss level_shifter
 xtest_load test_q vss vss vio_sys vio_sys test_q_load sky130_fd_sc_hd__inv_1
 
 * CELL STATES
@@ -100,7 +97,7 @@ xtest_load test_q vss vss vio_sys vio_sys test_q_load sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save bl blb sae q win_bl win_blb i(vio) i(vvdd) i(vprobe_bl) i(vprobe_sae) test_q
+save bl blb sae q q_sense i(vio) i(vvdd) i(vprobe_bl) i(vprobe_sae) test_q
 let sense_split = 0.02
 let low = -0.02
 let high = 0.02
@@ -114,8 +111,8 @@ repeat 6
   alterparam split = $&mid
   reset
   tran 0.5n 770n
-  meas tran decided find v(q) at=765n
-  if decided gt 0.5*v(vio_sys)[0]
+  meas tran decided find v(q_sense) at=765n
+  if decided gt 0.5*v(vdd)[0]
     let high = mid
   else
     let low = mid
@@ -202,10 +199,11 @@ meas tran sae_dc avg i(vprobe_sae) from=250n to=260n
 let cin_ff = -1e15*(bl_charge - 65n*bl_dc)/0.01
 let sae_cin_ff = -1e15*(sae_charge - 65n*sae_dc)/v(vio_sys)[0]
 
-* SLEEP
-meas tran sleep_set_v find v(test_q) at=395n
-meas tran sleep_max max v(test_q) from=500n to=2395n
-let sleep_q_mv = 1000*sleep_max
+* CLAMP
+meas tran clamp_before find v(test_q) at=95n
+meas tran clamp_max max v(test_q) from=200n to=2395n
+let clamp_q_mv = 1000*clamp_max
+let clamp_set_v = clamp_before
 
 echo "offset_mv = $&offset_mv"
 echo "errors = $&errors"
@@ -217,7 +215,7 @@ echo "sae_cin_ff = $&sae_cin_ff"
 echo "shifter_one_na = $&shifter_one_na"
 echo "shifter_zero_na = $&shifter_zero_na"
 echo "sense_leak_na = $&sense_leak_na"
-echo "sleep_q_mv = $&sleep_q_mv"
-echo "sleep_set_v = $&sleep_set_v"
+echo "clamp_q_mv = $&clamp_q_mv"
+echo "clamp_set_v = $&clamp_set_v"
 .endc
 .end

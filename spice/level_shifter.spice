@@ -1,33 +1,56 @@
-.subckt level_shifter SET RESET SE SLEEP Q VIO VSS
-* DUAL-RAIL DYNAMIC STAGE
-* SET and RESET are the arbiter's outputs on VVDD, both low until one rises in the SE window.
-* Each pulls down a node on VIO that was precharged while SE was low, so no VIO gate is driven from VVDD.
-* The node that falls first cuts the other's path with a gate at VIO. At fs, 70 C the arbiter's
-* off lvt PMOS leak more than its lock-out NMOS sink, so the losing output rises later too.
-xpre_set set_n SE VIO VIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ refills set_n within the precharge phase
-xcross_set set_n reset_n eval_set VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xeval_set eval_set SET foot_set VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L 0.75 carries the most per um at fs_cold; W 4 keeps the arbiter's load near its old one
-xfoot_set foot_set SE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cuts the evaluation at SE fall, before the arbiter resets
-xpre_reset reset_n SE VIO VIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcross_reset reset_n set_n eval_reset VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xeval_reset eval_reset RESET foot_reset VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfoot_reset foot_reset SE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.subckt level_shifter IN CLAMP Q VIO VDD VSS
+* SET MIRROR
+* IN pulls set_mirror down and the copies raise state. The branch is cut as soon as state_n
+* falls, so no current flows while IN stays high.
+xset_in set_mirror IN set_foot VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.75 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ rise at fs_cold, leakage x3 at ff_hot
+xset_cut set_foot state_n set_ground VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch; below set_in to keep re-arming off set_mirror
+xset_enable set_ground clamped_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+xset_diode set_mirror set_mirror VIO VIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ swing of set_mirror at sf_cold
+xset_copy0 state set_mirror VIO VIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two copies raise state at sf_cold
+xset_copy1 state set_mirror VIO VIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xset_copy0
 
-* OUTPUT LATCH
-* held = NOT((set_n AND hold_n) OR SLEEP), hold_n = NAND(reset_n, held), Q = NOT hold_n.
-* A fall of set_n sets it, a fall of reset_n clears it, and SLEEP clears it.
-xheld_p_set held_mid set_n VIO VIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xheld_p_hold held_mid hold_n VIO VIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xheld_p_sleep held SLEEP held_mid VIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xheld_n_set held set_n held_foot VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xheld_n_hold held_foot hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xheld_n_sleep held SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhold_p_reset hold_n reset_n VIO VIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhold_p_held hold_n held VIO VIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhold_n_reset hold_n reset_n hold_foot VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhold_n_held hold_foot held VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* RESET MIRROR
+* reset_in has VDD on its gate and IN on its source, so it conducts only once IN has fallen and
+* draws its current from IN's driver, never from VDD. While IN is high its source sits at VDD,
+* which reverse-biases the armed branch and keeps its leakage low at ff_hot.
+xreset_diode reset_mirror reset_mirror VIO VIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gain over the L 0.35 copies, fs_cold
+xreset_in reset_mirror VDD reset_tail VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fall at fs_cold, limited by IN's driver
+xreset_cut reset_tail state IN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch; below reset_in to keep re-arming off reset_mirror
+xreset_switch reset_source state_n VIO VIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copies' leakage with state low, ff_hot
+xreset_copy0 pull_gate reset_mirror reset_source VIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two copies raise pull_gate at fs_cold
+xreset_copy1 pull_gate reset_mirror reset_source VIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xreset_copy0
+
+* PULL-DOWN
+xsink pull_gate VDD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ re-armed copies' leakage at fs_cold
+xrelease pull_gate state_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+xpull state pull_gate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trips early at fs_cold
+xhold state VDD IN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds state at IN after a reversal, fs_cold
+
+* KEEPER
+* keep is fed through keep_diode, so it holds state high against leakage but passes no more
+* than the diode does, and pull overrides it at every corner.
+xkeep_diode keep_source keep_source VIO VIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ state's leakage at ff_hot
+xkeep state state_n keep_source VIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xkeep_diode
 
 * OUTPUT
-xout_p Q hold_n VIO VIO sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an inv_1 of the system logic within a few ns at ss_cold
-xout_n Q hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xclamp_pull state clamped VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ VIO gate beats the set copies
+xsense_p state_n state VIO VIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak against xsense_n
+xsense_n state_n state VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low trip point for sf_cold
+xout_p Q state_n VIO VIO sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ inv_1 load at sf_cold
+xout_n Q state_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fast at fs_cold
+
+* CLAMP AT VIO
+* CLAMP swings only to VDD and cannot turn off a PMOS on VIO. A smaller copy of the shifter
+* therefore lifts it to clamped, which holds state low and cuts the set branch, so Q stays low
+* with IN high, low or floating.
+xclamp_in clamp_mirror CLAMP clamp_foot VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ Q low in 70 ns at fs_cold, leakage at ff_hot
+xclamp_cut clamp_foot clamped_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+xclamp_diode clamp_mirror clamp_mirror VIO VIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copies' leakage at ff_hot
+xclamp_copy0 clamped clamp_mirror VIO VIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xclamp_diode
+xclamp_copy1 clamped clamp_mirror VIO VIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xclamp_diode
+xclamp_keep_diode clamp_keep_source clamp_keep_source VIO VIO sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak against xclamp_hold, ss_cold at VIO 1.95 V
+xclamp_keep clamped clamped_n clamp_keep_source VIO sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xclamp_keep_diode
+xclamp_hold clamped VDD CLAMP VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.75 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ beats the keeper at wake-up, ss_cold at VIO 1.95 V
+xclamp_sense_p clamped_n clamped VIO VIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xclamp_sense_n clamped_n clamped VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 .ends level_shifter

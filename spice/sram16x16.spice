@@ -43,38 +43,38 @@ xwrite12 bl12 blb12 D12 latch CLK WE VDD vvdd VSS write_driver
 xwrite13 bl13 blb13 D13 latch CLK WE VDD vvdd VSS write_driver
 xwrite14 bl14 blb14 D14 latch CLK WE VDD vvdd VSS write_driver
 xwrite15 bl15 blb15 D15 latch CLK WE VDD vvdd VSS write_driver
-xsense0 bl0 blb0 SE win_bl0 win_blb0 vvdd VSS sense_amp
-xsense1 bl1 blb1 SE win_bl1 win_blb1 vvdd VSS sense_amp
-xsense2 bl2 blb2 SE win_bl2 win_blb2 vvdd VSS sense_amp
-xsense3 bl3 blb3 SE win_bl3 win_blb3 vvdd VSS sense_amp
-xsense4 bl4 blb4 SE win_bl4 win_blb4 vvdd VSS sense_amp
-xsense5 bl5 blb5 SE win_bl5 win_blb5 vvdd VSS sense_amp
-xsense6 bl6 blb6 SE win_bl6 win_blb6 vvdd VSS sense_amp
-xsense7 bl7 blb7 SE win_bl7 win_blb7 vvdd VSS sense_amp
-xsense8 bl8 blb8 SE win_bl8 win_blb8 vvdd VSS sense_amp
-xsense9 bl9 blb9 SE win_bl9 win_blb9 vvdd VSS sense_amp
-xsense10 bl10 blb10 SE win_bl10 win_blb10 vvdd VSS sense_amp
-xsense11 bl11 blb11 SE win_bl11 win_blb11 vvdd VSS sense_amp
-xsense12 bl12 blb12 SE win_bl12 win_blb12 vvdd VSS sense_amp
-xsense13 bl13 blb13 SE win_bl13 win_blb13 vvdd VSS sense_amp
-xsense14 bl14 blb14 SE win_bl14 win_blb14 vvdd VSS sense_amp
-xsense15 bl15 blb15 SE win_bl15 win_blb15 vvdd VSS sense_amp
+xsense0 bl0 blb0 SE clamp sensed0 vvdd VSS sense_amp
+xsense1 bl1 blb1 SE clamp sensed1 vvdd VSS sense_amp
+xsense2 bl2 blb2 SE clamp sensed2 vvdd VSS sense_amp
+xsense3 bl3 blb3 SE clamp sensed3 vvdd VSS sense_amp
+xsense4 bl4 blb4 SE clamp sensed4 vvdd VSS sense_amp
+xsense5 bl5 blb5 SE clamp sensed5 vvdd VSS sense_amp
+xsense6 bl6 blb6 SE clamp sensed6 vvdd VSS sense_amp
+xsense7 bl7 blb7 SE clamp sensed7 vvdd VSS sense_amp
+xsense8 bl8 blb8 SE clamp sensed8 vvdd VSS sense_amp
+xsense9 bl9 blb9 SE clamp sensed9 vvdd VSS sense_amp
+xsense10 bl10 blb10 SE clamp sensed10 vvdd VSS sense_amp
+xsense11 bl11 blb11 SE clamp sensed11 vvdd VSS sense_amp
+xsense12 bl12 blb12 SE clamp sensed12 vvdd VSS sense_amp
+xsense13 bl13 blb13 SE clamp sensed13 vvdd VSS sense_amp
+xsense14 bl14 blb14 SE clamp sensed14 vvdd VSS sense_amp
+xsense15 bl15 blb15 SE clamp sensed15 vvdd VSS sense_amp
 
 * OUTPUTS ON VIO
-xshift0 win_bl0 win_blb0 SE SLEEP Q0 VIO VSS level_shifter
-xshift1 win_bl1 win_blb1 SE SLEEP Q1 VIO VSS level_shifter
-xshift2 win_bl2 win_blb2 SE SLEEP Q2 VIO VSS level_shifter
-xshift3 win_bl3 win_blb3 SE SLEEP Q3 VIO VSS level_shifter
-xshift4 win_bl4 win_blb4 SE SLEEP Q4 VIO VSS level_shifter
-xshift5 win_bl5 win_blb5 SE SLEEP Q5 VIO VSS level_shifter
-xshift6 win_bl6 win_blb6 SE SLEEP Q6 VIO VSS level_shifter
-xshift7 win_bl7 win_blb7 SE SLEEP Q7 VIO VSS level_shifter
-xshift8 win_bl8 win_blb8 SE SLEEP Q8 VIO VSS level_shifter
-xshift9 win_bl9 win_blb9 SE SLEEP Q9 VIO VSS level_shifter
-xshift10 win_bl10 win_blb10 SE SLEEP Q10 VIO VSS level_shifter
-xshift11 win_bl11 win_blb11 SE SLEEP Q11 VIO VSS level_shifter
-xshift12 win_bl12 win_blb12 SE SLEEP Q12 VIO VSS level_shifter
-xshift13 win_bl13 win_blb13 SE SLEEP Q13 VIO VSS level_shifter
-xshift14 win_bl14 win_blb14 SE SLEEP Q14 VIO VSS level_shifter
-xshift15 win_bl15 win_blb15 SE SLEEP Q15 VIO VSS level_shifter
+xshift0 sensed0 clamp Q0 VIO VDD VSS level_shifter
+xshift1 sensed1 clamp Q1 VIO VDD VSS level_shifter
+xshift2 sensed2 clamp Q2 VIO VDD VSS level_shifter
+xshift3 sensed3 clamp Q3 VIO VDD VSS level_shifter
+xshift4 sensed4 clamp Q4 VIO VDD VSS level_shifter
+xshift5 sensed5 clamp Q5 VIO VDD VSS level_shifter
+xshift6 sensed6 clamp Q6 VIO VDD VSS level_shifter
+xshift7 sensed7 clamp Q7 VIO VDD VSS level_shifter
+xshift8 sensed8 clamp Q8 VIO VDD VSS level_shifter
+xshift9 sensed9 clamp Q9 VIO VDD VSS level_shifter
+xshift10 sensed10 clamp Q10 VIO VDD VSS level_shifter
+xshift11 sensed11 clamp Q11 VIO VDD VSS level_shifter
+xshift12 sensed12 clamp Q12 VIO VDD VSS level_shifter
+xshift13 sensed13 clamp Q13 VIO VDD VSS level_shifter
+xshift14 sensed14 clamp Q14 VIO VDD VSS level_shifter
+xshift15 sensed15 clamp Q15 VIO VDD VSS level_shifter
 .ends sram16x16
