@@ -397,7 +397,7 @@ This covers the CLK pin in the row gates, WLOFF, LATCH from CLK, the write drive
 Review of the third cut and of the fourth-cut plan
 --------------------------------------------------
 
-These are findings R27 to R37 of "Design review of the architecture". The fourth cut closes R27 and builds the fixes of R28, R29, R30 in part and R37. The pending key of each open part is named, and the runs are those of the design notes.
+These are findings R27 to R37 of "Design review of the architecture". The fourth cut builds the fixes of R27 and R28 and part of R30 and R32. R29 and R37 were built and taken out again. The pending key of each open part is named, and the runs are those of the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -412,17 +412,17 @@ These are findings R27 to R37 of "Design review of the architecture". The fourth
      - At fs, 0.45 V, 70 C the unselected wordlines rise to 0.4 V and the pattern reads 696 of 1024 bits wrong.
      - high
      - Decoder on VIO, so wl_n swings beyond the driver PMOS's rail (plan change, reviewed as F1 to F3 below).
-     - Closed by the decoder on VIO. The rows wl_unselected_hot and predecode_hot of the configuration for fs and sf at 70 C (hold bench, in CI) give 7.5 mV and 2.2 mV of unselected wordline, and the pattern at fs and sf, 0.45 V, 70 C (make crossings) reads no bit wrong.
+     - The wordlines hold: the rows wl_unselected_hot and predecode_hot of the configuration for fs and sf at 70 C (hold bench, in CI) give 7.5 mV and 2.2 mV of unselected wordline. The pattern at fs and sf, 0.45 V, 70 C read no bit wrong with the dual-rail output stage, but with the third cut's output stage, which the last commit keeps, the reads at fs, 70 C still fail (output_stage_fs_hot).
    * - R28
      - A write leaves the cell half-restored at the cold corners, and reads of a word just written fail.
      - high
      - Write-to-read spacing, chosen from the power budget (plan change, reviewed as F4 below).
-     - Built: t_WR = 100 us from mismatch samples of the restore bench (rows restore and restore_mismatch), the access bench reads each word at t_WR (its spacing figure), and make random honours it. Open: written_high and written_low (three attempts recorded), and write_read_spacing for the pattern's walk and sram_ctrl's stall.
+     - Built: t_WR = 100 us from mismatch samples of the restore bench (rows restore and restore_mismatch), the access bench reads each word at t_WR (its spacing figure), and make random honours it (run on the dual-rail netlist only). Open: written_high and written_low (three attempts recorded), and write_read_spacing for the pattern's walk and sram_ctrl's stall.
    * - R29
      - The sense output stage and the level shifter set the cold access.
      - high
      - Dual-rail output stage on VIO.
-     - Built, since the old stage also failed at fs, 70 C. SE to Q is 41 ns at tt and 79 ns at fs_cold in the sense bench. At ff_hot the stage still loses a read now and then, because both arbiter outputs rise early (output_stage_ff_hot). The access row is still open at the cold corners.
+     - Open (output_stage_fs_hot). The old stage also fails at fs, 70 C. The dual-rail stage was built and taken out again, because both arbiter outputs rise early at tt and ff_hot and the pattern read wrong there (design notes, Output stage loses reads at ff_hot).
    * - R30
      - The access figure waits for the slower word's wordline.
      - medium
@@ -437,7 +437,7 @@ These are findings R27 to R37 of "Design review of the architecture". The fourth
      - The sign-off can't land on a 2-core machine.
      - high
      - Wake in one run a corner, a leaner column, 200 CPU minutes in all.
-     - In part. The wake bench makes one run a corner (1.4 to 1.7 CPU minutes against 12 to 16), and the output stage has 19 devices fewer a column. The whole run's CPU time is in the design notes (ci_two_cores).
+     - In part. The wake bench makes one run a corner (1.4 to 1.7 CPU minutes against 12 to 16), and the output stage is still the third cut's. The whole run's CPU time is in the design notes (ci_two_cores).
    * - R33
      - No restore option but the boost fits the fs_cold write, and the boost does not fit the power row.
      - high
@@ -462,7 +462,7 @@ These are findings R27 to R37 of "Design review of the architecture". The fourth
      - The dual-rail stage fights its own precharge at every SE fall.
      - medium
      - An NMOS footer on SE under each evaluating device.
-     - Built in the level shifter. Its power share is not split out yet (power).
+     - Open, with the dual-rail stage.
 
 Review of the fourth-cut plan
 -----------------------------

@@ -2,7 +2,7 @@
 
 The macro stores 16 words of 16 bits in 6T cells and reads and writes them at 0.45 V. Its cells are nfet_01v8 and pfet_01v8 devices drawn longer than minimum, which steepens their subthreshold slope and keeps the read noise margin wide at every corner. The array sits on the always-on supply VDD. The periphery sits on a virtual supply VVDD behind a PMOS header that is cut off in sleep, while NMOS clamps hold every wordline and Q low. Every block is a hand-written SPICE subcircuit on the open SKY130 PDK (sky130A under $PDK_ROOT), simulated in ngspice at transistor level.
 
-This is the fourth cut. The row decoder and the output stage run on VIO, so the wordline drivers and the sense decision are held by gates at 1.6 V or more, and the macro now reads and writes at fs and sf, 0.45 V, 70 C as well as at the five corners. A word must not be read sooner than t_WR = 100 us after the CLK rise of its write, because the cell's pull-up finishes the write slowly at the cold corners. The access, wake and power rows are still open, and every unmet row is listed in signoff/pending with its figure.
+This is the fourth cut. The row decoder runs on VIO, so the drivers of unselected wordlines are held off by gates at 1.6 V or more, and the wordlines now hold at fs and sf, 0.45 V, 70 C. The reads at fs, 70 C still fail, because the output stage on VVDD floats there. A dual-rail output stage on VIO that cures it was built and taken out again, since it read wrong at tt and ff_hot. A word must not be read sooner than t_WR = 100 us after the CLK rise of its write, because the cell's pull-up finishes the write slowly at the cold corners. The move of the decoder to VIO also brought a regression that is not understood yet: the pattern reads one word inverted at ss_cold. The access, wake and power rows are still open, and every unmet row and open fault is listed in signoff/pending.
 
 ## Block diagram
 
@@ -15,7 +15,7 @@ This is the fourth cut. The row decoder and the output stage run on VIO, so the 
                   wl_clamp (CLAMP) ──────────┘            │ BL/BLB[15:0]
   CLK ─► precharge x16 on VDD ───────────────────────────┤
   D[15:0], WE, CLK ─► write_driver x16 (D latch, CLK and WE footer) ┤
-                    SE ─► sense_amp x16 ─────────────────┴─► level_shifter x16 (dual-rail, VIO latch) ─► Q[15:0] (0 in sleep)
+                    SE ─► sense_amp x16 ─────────────────┴─► level_shifter x16 ─► Q[15:0] (VIO level, 0 in sleep)
 ```
 
 ## Ports
@@ -24,7 +24,7 @@ This is the fourth cut. The row decoder and the output stage run on VIO, so the 
 |---|---|---|---|
 | VDD | supply | 0.45 to 0.55 V | array, precharge, header, always-on gates, clamps |
 | VSS | ground | | |
-| VIO | supply | 1.6 to 1.95 V | the row decoder's latches, predecode and row gates, and the output stage |
+| VIO | supply | 1.6 to 1.95 V | the row decoder's latches, predecode and row gates, and the output level shifters |
 | SLEEP | input | VIO | 1 cuts the header off and turns the clamps on |
 | CLK | input | VIO | high is the access phase (70% of the cycle), low is precharge |
 | WE | input | VIO | 1 writes D in the access phase |
@@ -33,11 +33,11 @@ This is the fourth cut. The row decoder and the output stage run on VIO, so the 
 | D[15:0] | input | VIO | write data, latched at CLK rise |
 | Q[15:0] | output | VIO | read data, held from one sense to the next, 0 in sleep and during wake-up |
 
-VIO is the 1.6 to 1.95 V logic supply of the system that drives the macro, where the PDK's standard cells work. Every input ends on transistor gates. The sense amplifier's two arbiter outputs pull down one of two VIO nodes precharged while SE is low, which sets or clears a VIO latch that SLEEP clears, so the output stage draws no static current. A and D may change at CLK fall, and WE only once CLK has fallen below VIO/2, because WE is not latched. Sleep is entered and left with CLK low, and SE and WE must be low from before SLEEP rises until the first access after wake-up. VIO must stay up through sleep, because the header is held off by SLEEP at the VIO level. Sensing must complete before CLK falls, since the precharge turns on at that edge. A word must not be read sooner than t_WR = 100 us after the CLK rise of its write, at any corner, and reads of other words may come in between.
+VIO is the 1.6 to 1.95 V logic supply of the system that drives the macro, where the PDK's standard cells work. Every input ends on transistor gates, and each Q is lifted from VVDD to VIO by a level shifter with no static current. A and D may change at CLK fall, and WE only once CLK has fallen below VIO/2, because WE is not latched. Sleep is entered and left with CLK low, and SE and WE must be low from before SLEEP rises until the first access after wake-up. VIO must stay up through sleep, because the header is held off by SLEEP at the VIO level. Sensing must complete before CLK falls, since the precharge turns on at that edge. A word must not be read sooner than t_WR = 100 us after the CLK rise of its write, at any corner, and reads of other words may come in between.
 
 ## Results
 
-All figures are schematic, since the array is not drawn yet. They come from the whole `signoff run` that `.ci/run` made on a clean clone of commit 66d1f09 with an empty HOME, on this 8-core machine, which ended SIGNOFF OPEN. The worst corner of each row is named.
+All figures are schematic, since the array is not drawn yet. The table below comes from the whole `signoff run` that `.ci/run` made on a clean clone of commit 66d1f09 with an empty HOME, on this 8-core machine, which ended SIGNOFF OPEN, and is the third cut's. The fourth cut's whole run is not recorded here yet, and its known misses are in signoff/pending. The worst corner of each row is named.
 
 | Row (specification limit) | Figure | Corner | Status |
 |---|---|---|---|

@@ -392,13 +392,13 @@ The pattern line of `make crossings`, run on commit a051ff7 (the circuits of the
 
 - Failed: with the decoder on VIO the access bench at fs, 0.45 V, 70 C (`signoff sim bench/crossings.toml access --corner fs_hot_vio_low`) wrote and developed both splits, but Q never moved. An operating point of the same deck showed the sense amplifier's output node at 0.43 V with no read yet, and the level shifter's clamp latch set.
 - Cause: the output stage of the third cut is lvt CMOS on VVDD. The driver PMOS of the sense output (4 um at L 0.35, gate at VVDD) leaks about 0.9 uA at fs, 70 C, while the keeper that holds the output low is two lvt NMOS of 4 um in series with 0.45 V on their gates, about 0.2 uA. No width ratio of the two helps much, because an lvt PMOS that is off at fs, 70 C leaks about twice what it carries when on at sf_cold.
-- Fix: the dual-rail stage of the plan (architecture, the level_shifter row). The arbiter's two outputs now pull down two nodes on VIO that are precharged while SE is low, each through an lvt NMOS of 4/0.75 and a footer on SE, into a VIO latch that SLEEP clears. The sense amplifier loses its set and reset drivers, its Q keeper and its clamp (13 devices), and the shifter goes from 26 devices to 20. The sense bench gives SE to Q of 41 ns at tt and 79 ns at fs_cold, with the shifter drawing under 0.1 nA from VIO in either state at those corners (at ff_hot see Output stage loses reads at ff_hot).
+- Fix, tried and taken out again: the dual-rail stage of the plan (architecture, the level_shifter row). The arbiter's two outputs now pull down two nodes on VIO that are precharged while SE is low, each through an lvt NMOS of 4/0.75 and a footer on SE, into a VIO latch that SLEEP clears. The sense amplifier loses its set and reset drivers, its Q keeper and its clamp (13 devices), and the shifter goes from 26 devices to 20. The sense bench gave SE to Q of 41 ns at tt and 79 ns at fs_cold, with the shifter drawing under 0.1 nA from VIO in either state at those corners. It failed at tt and ff_hot in the macro (Output stage loses reads at ff_hot), so the macro keeps the third cut's stage, and at fs, 70 C its reads still fail.
 
 ## Arbiter lock-out at fs, 70 C
 
 - Failed: with the dual-rail stage in place, the same access run at fs, 70 C read the ones right and then lost them. Q rose at 6.09 us and fell again within 100 ns, and the later read of zeros found Q already low.
 - Cause: both arbiter outputs rose. The losing output is held low by a lock-out NMOS of 2 um with the winner on its gate, against the off lock-out PMOS of 6 um in series with its input PMOS, which leaks about 1.4 uA at fs, 70 C. The winner rose first (0.43 V against 0.31 V at 6.09 us), so the dual-rail stage saw a set followed by a reset.
-- Fix: the evaluation on VIO keeps the first decision. Each dynamic node's pull-down has an nfet_01v8 gated by the other dynamic node, so the node that falls first cuts the other's path with a gate at VIO. The access bench at fs, 70 C then read both words, with an access of 84.8 ns.
+- Fix, in the dual-rail stage that was taken out again: the evaluation on VIO keeps the first decision. Each dynamic node's pull-down has an nfet_01v8 gated by the other dynamic node, so the node that falls first cuts the other's path with a gate at VIO. The access bench at fs, 70 C then read both words, with an access of 84.8 ns.
 
 ## Output stage loses reads at ff_hot
 
@@ -406,7 +406,8 @@ The pattern line of `make crossings`, run on commit a051ff7 (the circuits of the
 - Cause: at ff_hot both arbiter outputs rise for a few nanoseconds after SE before the lock-out acts (0.27 V and 0.12 V 10 ns after SE in the sense bench). The losing dynamic node falls to about 0.93 V before the winner cuts its path, and then floats there through the SE window, near the threshold of the latch's NAND. That draws the crowbar current, and in the macro it sometimes clears the latch that the winner has set.
 - First attempt, failed: a pfet_01v8 from each dynamic node to VIO, gated by the other node, so that the node that falls first pulls the other back. The sense bench read right at the five corners with 0.12 nA from VIO at ff_hot, but `make random` on it read 32 of 832 bits wrong at tt, in five reads that each kept Q's old value on every bit that should have changed. We take it that a dip of either node from the early rise turned on the other's restoring PMOS, which with VIO on its gate holds a node against an evaluating NMOS with 0.45 V on its gate at every corner.
 - Second attempt, failed: the restoring PMOS driven through two inverters from the other node, the first with a weak PMOS (0.42/2) and a strong NMOS (2/0.25), whose switching point is 0.52 to 0.61 V at the five corners, so that only a node below about a third of VIO restores the other. The sense bench read right at the five corners with SE to Q of 7.9 ns at ff_hot, 56 ns at tt and 212 ns at sf_cold, but `make random` on it read 19 bits wrong at tt and 12 at ff_hot, and none at the other five conditions. Why the reads fail at tt with this restore is not yet understood, and no waveform of a failing read was examined.
-- State: both attempts were taken out again, and the macro keeps the stage of the first random run, whose only known miss is ff_hot. The cure belongs in the arbiter, whose two outputs must not both rise at any corner (the losing output also rises at fs, 70 C, see Arbiter lock-out at fs, 70 C), and it is listed in signoff/pending (output_stage_ff_hot).
+- The stage of the first random run then failed the pattern in the whole run of `.ci/run` on a clean clone of commit f43d38f: 7 bits wrong at tt (and 7 at 0.40 V) and 26 at ff_hot, with none at ss_cold, sf_cold and fs_cold, before the run was stopped.
+- State: the dual-rail stage was taken out, and the macro keeps the third cut's output stage, which reads the pattern right at the five corners but not at fs, 70 C. The cure belongs in the arbiter, whose two outputs must not both rise at any corner (the losing output also rises at fs, 70 C, see Arbiter lock-out at fs, 70 C), and it is listed in signoff/pending (output_stage_fs_hot).
 
 ## Restore after a write
 
@@ -441,6 +442,29 @@ The rows written_high (at least 98% of VDD) and written_low (at most 2%) judge e
 | 3. the drawn cell with its wordline at VIO during writes, the high bitline refilled by a driver copy with its restoring pair at L 0.35 | 97.1% / 74.1% / 50.0% / 99.9% | The falling wordline couples 0.24 to 0.30 V out of the high node through the pass gate, so even an ideal bitline leaves 72.7% at sf_cold. It costs 4.5 pJ a write at 1.8 V, 2.3 uW at 1 MHz with alternating reads and writes, against 0.08 uW for a write assist and 1 uW for the whole power row. It does fix the fs_cold write (23.5 ns). |
 
 A pull-up that restores the node within a period at sf_cold overpowers the pass device at fs_cold, because the slow NMOS and fast PMOS of fs move the write ratio the wrong way, and a boost loses the level again as the wordline falls. The rows stay unmet with these figures, and the spacing carries the restore.
+
+## Pattern at ss_cold after the decoder moved to VIO
+
+- Failed: the whole run of `.ci/run` on a clean clone of commit d05a6c7 (the decoder on VIO with the third cut's output stage) read the pattern with 32 of 1024 bits wrong at ss_cold and none at the other four corners. Both wrong reads are of word 2 (cycles 18 and 50, one in each checkerboard phase), with all 16 bits inverted and the bitlines split the wrong way at SE. The stretch row at tt and 0.40 V read 8 bits wrong in one read (cycle 125). The third cut read none wrong at either.
+- Measured so far: a scratch run of the first 11 us of the same deck at ss_cold shows word 2's cell 0 holding its written 1 at 10 us, and row 2's wordline up only in its own write cycle.
+- Cause: not found yet. Word 2 either loses its data between 10 us and its read at 38 us, or the read at cycle 18 selects another row. The next step is the same scratch run on to 40 us with every wordline saved.
+- Fix: none yet. Both rows are listed in signoff/pending as regressions of this cut.
+
+## Random mix
+
+`make random` runs tests/cases/random_sources.spice, written by bench/vectors.py with seed 1616: 110 cycles of 2 us, every word written first, then 52 reads and 58 writes at random. Every read follows an access with other data, 9 reads come exactly t_WR (50 cycles) after their word's write, one follows the inverse word, and 19 writes flip every bit of their word. No read comes sooner than t_WR after its word's write. `make random` has not been run on the last commit of this cut, whose output stage is the third cut's. The deck judges Q late in each precharge phase, as the pattern does, and SE comes 600 ns after CLK at every corner.
+
+| Condition, 0.45 V | Bits wrong (of 832) | Smallest split at SE |
+|---|---|---|
+| tt | 0 | 244 mV |
+| ss_cold | 0 | 66.3 mV |
+| ff_hot | 5 | 334 mV |
+| sf_cold | 0 | 186 mV |
+| fs_cold | 0 | 36.2 mV |
+| fs, 70 C, VIO 1.6 V | 0 | 192 mV |
+| sf, 70 C, VIO 1.6 V | 0 | 367 mV |
+
+These are from the first `make random` (`signoff sim bench/random.toml random` at the seven conditions, -j 6) on the netlist with the dual-rail output stage, which is not the netlist of this cut's last commit, which took 8364 s of user time and 41 s of system time (140 CPU minutes) and 37 minutes. The misses at ff_hot are analysed in "Output stage loses reads at ff_hot". The two later runs, on the two restoring structures described there, read 32 and 19 bits wrong at tt, 0 and 12 at ff_hot, and none at the other five conditions.
 
 ## CPU time of each bench
 

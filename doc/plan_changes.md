@@ -136,5 +136,5 @@ The review of this change (doc/design_review.rst, F1 to F4) found the wordline h
 
 - The decoder is built as planned, with every VIO device at L 0.25 or longer. The driver PMOS stays at 36 um for now, since its width is weighed against the wl_n energy in the power and access work that follows. The decoder's power term has not been split out of the power bench yet.
 - The latches open behind a four-inverter copy of CLK (L 1 devices), through a NOR of CLK and that copy, and close at CLK rise.
-- The output stage of the sense amplifier failed at fs, 70 C once the wordlines held, so the dual-rail stage of the plan was built in the same cut (design notes, Sense output floated up at fs, 70 C). Its two evaluation paths cut each other with gates at VIO, since the arbiter's lock-out does not hold the losing output low at fs, 70 C (design notes, Arbiter lock-out at fs, 70 C).
+- The output stage of the sense amplifier failed at fs, 70 C once the wordlines held, so the dual-rail stage of the plan was built in the same cut (design notes, Sense output floated up at fs, 70 C). It was taken out again, because the arbiter's two outputs both rise early and the stage then read the pattern wrong at tt and ff_hot (design notes, Output stage loses reads at ff_hot). It comes back once the arbiter is fixed.
 - t_WR is 100 us (design notes, Restore after a write). The access bench reads each of its two words exactly t_WR after its write, with CLK low in between.
