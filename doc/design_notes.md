@@ -447,6 +447,7 @@ A pull-up that restores the node within a period at sf_cold overpowers the pass 
 
 - Failed: the whole run of `.ci/run` on a clean clone of commit d05a6c7 (the decoder on VIO with the third cut's output stage) read the pattern with 32 of 1024 bits wrong at ss_cold and none at the other four corners. Both wrong reads are of word 2 (cycles 18 and 50, one in each checkerboard phase), with all 16 bits inverted and the bitlines split the wrong way at SE. The stretch row at tt and 0.40 V read 8 bits wrong in one read (cycle 125). The third cut read none wrong at either.
 - Measured so far: a scratch run of the first 11 us of the same deck at ss_cold shows word 2's cell 0 holding its written 1 at 10 us, and row 2's wordline up only in its own write cycle.
+- The same run read 16 of 256 bits wrong in the retention bench at ss_cold, and the largest unselected wordline over the pattern at fs_cold was 62.1 mV (30.4 mV in the third cut). It ended SIGNOFF FAIL on these three rows and on the pending row wl_fall, which is now met at every corner and was taken off the list. It took 19612 s of user time and 138 s of system time (329 CPU minutes) and 60 minutes on 8 cores with -j 6, both configurations included.
 - Cause: not found yet. Word 2 either loses its data between 10 us and its read at 38 us, or the read at cycle 18 selects another row. The next step is the same scratch run on to 40 us with every wordline saved.
 - Fix: none yet. Both rows are listed in signoff/pending as regressions of this cut.
 
