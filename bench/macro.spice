@@ -1,3 +1,10 @@
+* INTEGRATION
+* Gear's method, not the trapezoidal rule. Under the trapezoidal rule the address latches' nodes
+* rang by 30 mV from step to step at ss_cold, and one 2.9 ns step over a CLK rise flipped the A0
+* latch, so the pattern read row 3 in place of row 2 (design notes, Pattern at ss_cold after the
+* decoder moved to VIO).
+.options method=gear
+
 * SYSTEM LOGIC DRIVERS
 * The controller runs on VIO, so each macro input is driven by a kit buffer on VIO.
 .subckt system_drivers sleep_src clk_src we_src se_src a0_src a1_src a2_src a3_src d0_src d1_src d2_src d3_src d4_src d5_src d6_src d7_src d8_src d9_src d10_src d11_src d12_src d13_src d14_src d15_src sleep clk we se a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 VIO VSS

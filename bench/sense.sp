@@ -54,11 +54,11 @@ xpre_blb blb pre_n ref_blb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as
 
 * SENSE ENABLE
 * SAE is the SE pin itself, from a kit buffer on VIO. The other 15 columns' amplifiers load it
-* with their SAE pins, 12.6 to 14 fF each (sae_cin_ff at the cold corners and ff_hot), which a
+* with their SAE pins, 19.5 to 21.4 fF each (sae_cin_ff at the cold corners and ff_hot), which a
 * capacitor stands for, since 15 amplifiers tripled the time of every run.
 vse se_src 0 pwl(0 0 170n 0 172n {vio} 770n {vio} 772n 0 {period + 170n} 0 {period + 172n} {vio} {period + 770n} {vio} {period + 772n} 0)
 xbuf_se se_src vss vss vio_sys vio_sys sae sky130_fd_sc_hd__buf_2
-csae_others sae vss 210f
+csae_others sae vss 320f
 
 * CLAMP
 * CLAMP starts high, as the header holds it through wake-up, which resets the latch to Q = 0.
@@ -67,7 +67,7 @@ xclamp_n clamp clamp_in vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as
 xclamp_p clamp clamp_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * UNDER TEST
-xsense bl blb sae clamp q_sense vvdd vss sense_amp
+xsense bl blb sae clamp q_sense vio vvdd vss sense_amp
 xshift q_sense clamp q vio vdd vss level_shifter
 xload q vss vss vio_sys vio_sys q_load sky130_fd_sc_hd__inv_1
 
@@ -76,7 +76,7 @@ xload q vss vss vio_sys vio_sys q_load sky130_fd_sc_hd__inv_1
 vprobe_vvdd probe_vvdd 0 {vdd}
 vprobe_bl probe_bl 0 pwl(0 {vdd - 0.01} 100n {vdd - 0.01} 101n {vdd})
 vprobe_sae probe_sae 0 pwl(0 0 200n 0 202n {vio})
-xprobe probe_bl vdd probe_sae vss probe_q probe_vvdd vss sense_amp
+xprobe probe_bl vdd probe_sae vss probe_q vio probe_vvdd vss sense_amp
 
 * CLAMP TEST
 * A second level shifter holds Q = 1, then CLAMP rises and IN sweeps its whole range.
@@ -183,7 +183,8 @@ let dkicks[3] = diff_ref2 - diff_min2
 let kick_diff_mv = 1000*vecmax(dkicks)
 
 * STATIC CURRENTS
-* Level shifter from VIO with Q = 1 and Q = 0, and the sense amplifier from VVDD with SAE low.
+* The level shifter and the sense amplifier's decision nodes from VIO with Q = 1 and Q = 0, and the
+* sense amplifier from VVDD with SAE low.
 meas tran io_one avg i(vio) from=740n to=765n
 meas tran io_zero avg i(vio) from=1940n to=1965n
 let shifter_one_na = -1e9*io_one

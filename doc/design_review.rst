@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps every fault found in the plan of the macro, with its failing case, severity, fix and the test or run that covers it. The first part holds the findings R1 to R11 of "Design review of the architecture". The second part holds the five cases of the second review of the plan. The third and fourth parts hold the reviews of our own changes to the plan (doc/plan_changes.md), each made before the change was built by a reviewer who had no part in it and read only the specification and the plan. A fault marked open is also on the pending list (signoff/pending).
+This table keeps every fault found in the plan of the macro, with its failing case, severity, fix and the test or run that covers it. The first part holds the findings R1 to R11 of "Design review of the architecture". The second part holds the five cases of the second review of the plan. The later parts hold the reviews of our own changes to the plan (doc/plan_changes.md), each made by a reviewer who had no part in the change and read only the specification and the plan, before the change was committed. A fault marked open is also on the pending list (signoff/pending).
 
 Review of the architecture
 --------------------------
@@ -397,7 +397,7 @@ This covers the CLK pin in the row gates, WLOFF, LATCH from CLK, the write drive
 Review of the third cut and of the fourth-cut plan
 --------------------------------------------------
 
-These are findings R27 to R37 of "Design review of the architecture". The fourth cut builds the fixes of R27 and R28 and part of R30 and R32. R29 and R37 were built and taken out again. The pending key of each open part is named, and the runs are those of the design notes.
+These are findings R27 to R37 of "Design review of the architecture". The fourth cut builds the fixes of R27, R28 and R37 and part of R29, R30 and R32. The pending key of each open part is named, and the runs are those of the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -412,7 +412,7 @@ These are findings R27 to R37 of "Design review of the architecture". The fourth
      - At fs, 0.45 V, 70 C the unselected wordlines rise to 0.4 V and the pattern reads 696 of 1024 bits wrong.
      - high
      - Decoder on VIO, so wl_n swings beyond the driver PMOS's rail (plan change, reviewed as F1 to F3 below).
-     - The wordlines hold: the rows wl_unselected_hot and predecode_hot of the configuration for fs and sf at 70 C (hold bench, in CI) give 7.5 mV and 2.2 mV of unselected wordline. The pattern at fs and sf, 0.45 V, 70 C read no bit wrong with the dual-rail output stage, but with the third cut's output stage, which the last commit keeps, the reads at fs, 70 C still fail (output_stage_fs_hot).
+     - The wordlines hold: the rows wl_unselected_hot and predecode_hot of the configuration for fs and sf at 70 C (hold bench, in CI) give 7.5 mV and 2.2 mV of unselected wordline. With the sense decision on VIO the pattern reads no bit wrong at fs, 0.45 V, 70 C (7.2 mV of unselected wordline) and sf, 0.45 V, 70 C (design notes, Pattern at fs and sf, 0.45 V, 70 C). Those two runs are outside CI.
    * - R28
      - A write leaves the cell half-restored at the cold corners, and reads of a word just written fail.
      - high
@@ -422,7 +422,7 @@ These are findings R27 to R37 of "Design review of the architecture". The fourth
      - The sense output stage and the level shifter set the cold access.
      - high
      - Dual-rail output stage on VIO.
-     - Open (output_stage_fs_hot). The old stage also fails at fs, 70 C. The dual-rail stage was built and taken out again, because both arbiter outputs rise early at tt and ff_hot and the pattern read wrong there (design notes, Output stage loses reads at ff_hot).
+     - In part. The dual-rail stage was built and taken out again, because both arbiter outputs rise early at tt and ff_hot and its VIO latch then read wrong (design notes, Output stage loses reads at ff_hot). The sense decision on VIO (plan change, reviewed as S1 to S4 below) keeps the decision on two cross-gated VIO nodes and cures fs, 70 C, but SE to Q at sf_cold grew from 226 to 334 ns in the sense bench, so the cold access stays open (access).
    * - R30
      - The access figure waits for the slower word's wordline.
      - medium
@@ -462,7 +462,7 @@ These are findings R27 to R37 of "Design review of the architecture". The fourth
      - The dual-rail stage fights its own precharge at every SE fall.
      - medium
      - An NMOS footer on SE under each evaluating device.
-     - Open, with the dual-rail stage.
+     - Built: each evaluating path of the sense decision on VIO has a footer on SAE, and the Q pull-down is cut by SAE too (S2).
 
 Review of the fourth-cut plan
 -----------------------------
@@ -500,3 +500,40 @@ This covers the decoder on VIO and the write-to-read spacing (doc/plan_changes.m
      - Open: listed as write_read_spacing.
 
 The reviewer found sound: with the driver gate at VIO an unselected wordline at fs, 0.45 V, 70 C stays under 1 mV, and the selected one reaches 98% of VDD 10 ns after CLK rise at fs_cold. The driver PMOS with 1.95 V on its gate shows 19 fA per um of gate-induced drain leakage, and no gate in its decks sees more than VIO. The race at CLK fall did not break with the latch opened five VIO inverter delays after CLK fall and CLK fall times of 1 to 30 ns at ff_hot (the new row's wordline peaked below 0.2 mV), but that margin rests on the switching threshold of the first inverter of the latch-enable delay. The energy of a boosted wordline (4.5 pJ a write) and of a 0.4 V top-up (1 pJ) was confirmed.
+
+Review of the sense decision on VIO
+-----------------------------------
+
+This covers the change "Sense decision on VIO" of doc/plan_changes.md. The reviewer had no part in it, read only the specification, the plan and the device table, and built the stage from the plan's description with its own sizes, an arbiter of its own and ideal PWL arbiter outputs (37 ngspice runs). The review ran after our first sense bench runs of the change and before it was committed. Its findings were taken into the built stage as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A read of 1 needs set_n to fall the whole VIO swing through a 4 um lvt NMOS with VVDD on its gate. With ideal 5 ns arbiter edges, decision to Q is 116 ns at fs_cold, 137 ns at ss_cold, 61 ns at sf_cold and 52 ns at tt, against the 30 ns of R36. At fs_cold the access is then at least 246 ns.
+     - high
+     - Cut the node capacitance, or a small dynamic node into a VIO inverter that drives the driver gate. Reads of 1 and of 0 budgeted apart.
+     - Open, with the access row and R36. In our sense bench SE to Q is 219 ns at fs_cold against 235 ns for the third cut's stage, and 334 ns at sf_cold against 226 ns.
+   * - S2
+     - At fs, 0.45 V, 70 C the losing output sits at VVDD through the SE window. When SAE falls, set_n is refilled within 2 ns and the driver PMOS turns off, but the loser keeps the Q pull-down on until the arbiter resets. In the reviewer's deck Q falls from 0.444 V to 0.003 V within 300 ns for arbiter resets of 10 to 200 ns, and each column draws 462 nA in the window.
+     - high
+     - Two nfet_01v8 in series with the Q pull-down, gated by set_n and by SAE.
+     - Built. Our own stage held (Q dipped to 0.442 V at fs, 70 C in a scratch copy of the sense bench before the fix), and the sense bench reads both polarities at the five corners and at fs and sf, 70 C with the fix.
+   * - S3
+     - Each read takes 62 to 70 fJ a column from VIO at tt, 1.8 V, which is 0.50 to 0.56 uW at 1 MHz with alternating reads and writes, against 0.15 uW for the sense term.
+     - high
+     - Weigh the change in the power budget, and shrink the nodes.
+     - Open, with the power row (already unmet).
+   * - S4
+     - A residue on an arbiter output at SAE rise discharges a dynamic node for good. With the reviewer's weak NOR pull-downs (1/0.35) an output was still at 0.26 V 350 ns after SAE fall at ss_cold, and the next read of 0 returned 1.
+     - medium
+     - A row for both outputs below 20 mV at SAE rise, or a reset on the complement of SAE.
+     - Our arbiter resets its outputs through 6 um idle NMOS on sae_n. In a scratch copy of the sense bench at fs, 70 C both outputs sit at 32.5 mV between reads (the off arbiter PMOS leak against them), which leaves set_n and reset_n at VIO through the next window. No row is added, because at 32 mV the lvt pull-down carries well under a nanoampere.
+
+The reviewer found sound: partial falls of set_n when both outputs rise together (at ff_hot set_n stays above 1.6 V for both outputs at 0.7 of VVDD for 10 ns), a read of 0 at fs, 70 C with the loser 5 ns behind, the hold of a high node over the 800 ns window (4 mV of droop at ff_hot), charge sharing in the stack (16 mV), the sleep current from VIO (0.35 nA for 16 columns at ff, 70 C, 1.95 V) and the gate stress, which is that of the header and precharge gates. Mismatch, 0.40 V, fs, 70 C at VIO 1.95 V and the whole macro were not run by the reviewer.

@@ -2,14 +2,14 @@
 * The latches open only after a delayed copy of CLK has fallen too, so an address launched at CLK
 * fall reaches the row gates after their CLK devices are off. They close at CLK rise.
 .subckt row_decoder_enable CLK OPEN OPEN_N VIO VSS
-xdelay1_p late1 CLK VIO VIO sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1 slows each stage to about 0.5 ns at ff_hot
-xdelay1_n late1 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdelay2_p late2 late1 VIO VIO sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdelay2_n late2 late1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdelay3_p late3 late2 VIO VIO sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdelay3_n late3 late2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdelay4_p late4 late3 VIO VIO sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdelay4_n late4 late3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdelay1_p late1 CLK VIO VIO sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 2: OPEN rises 6 to 13 ns after CLK falls (ff_hot to ss_cold), against 2.5 to 4.4 ns at L 1, which let row 15 rise to 0.1 V at fs_cold
+xdelay1_n late1 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdelay2_p late2 late1 VIO VIO sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdelay2_n late2 late1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdelay3_p late3 late2 VIO VIO sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdelay3_n late3 late2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdelay4_p late4 late3 VIO VIO sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdelay4_n late4 late3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 xopen_p_clk open_mid CLK VIO VIO sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair drives eight latch gates
 xopen_p_late OPEN late4 open_mid VIO sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -43,22 +43,22 @@ xwrite12 bl12 blb12 D12 latch CLK WE VDD vvdd VSS write_driver
 xwrite13 bl13 blb13 D13 latch CLK WE VDD vvdd VSS write_driver
 xwrite14 bl14 blb14 D14 latch CLK WE VDD vvdd VSS write_driver
 xwrite15 bl15 blb15 D15 latch CLK WE VDD vvdd VSS write_driver
-xsense0 bl0 blb0 SE clamp sensed0 vvdd VSS sense_amp
-xsense1 bl1 blb1 SE clamp sensed1 vvdd VSS sense_amp
-xsense2 bl2 blb2 SE clamp sensed2 vvdd VSS sense_amp
-xsense3 bl3 blb3 SE clamp sensed3 vvdd VSS sense_amp
-xsense4 bl4 blb4 SE clamp sensed4 vvdd VSS sense_amp
-xsense5 bl5 blb5 SE clamp sensed5 vvdd VSS sense_amp
-xsense6 bl6 blb6 SE clamp sensed6 vvdd VSS sense_amp
-xsense7 bl7 blb7 SE clamp sensed7 vvdd VSS sense_amp
-xsense8 bl8 blb8 SE clamp sensed8 vvdd VSS sense_amp
-xsense9 bl9 blb9 SE clamp sensed9 vvdd VSS sense_amp
-xsense10 bl10 blb10 SE clamp sensed10 vvdd VSS sense_amp
-xsense11 bl11 blb11 SE clamp sensed11 vvdd VSS sense_amp
-xsense12 bl12 blb12 SE clamp sensed12 vvdd VSS sense_amp
-xsense13 bl13 blb13 SE clamp sensed13 vvdd VSS sense_amp
-xsense14 bl14 blb14 SE clamp sensed14 vvdd VSS sense_amp
-xsense15 bl15 blb15 SE clamp sensed15 vvdd VSS sense_amp
+xsense0 bl0 blb0 SE clamp sensed0 VIO vvdd VSS sense_amp
+xsense1 bl1 blb1 SE clamp sensed1 VIO vvdd VSS sense_amp
+xsense2 bl2 blb2 SE clamp sensed2 VIO vvdd VSS sense_amp
+xsense3 bl3 blb3 SE clamp sensed3 VIO vvdd VSS sense_amp
+xsense4 bl4 blb4 SE clamp sensed4 VIO vvdd VSS sense_amp
+xsense5 bl5 blb5 SE clamp sensed5 VIO vvdd VSS sense_amp
+xsense6 bl6 blb6 SE clamp sensed6 VIO vvdd VSS sense_amp
+xsense7 bl7 blb7 SE clamp sensed7 VIO vvdd VSS sense_amp
+xsense8 bl8 blb8 SE clamp sensed8 VIO vvdd VSS sense_amp
+xsense9 bl9 blb9 SE clamp sensed9 VIO vvdd VSS sense_amp
+xsense10 bl10 blb10 SE clamp sensed10 VIO vvdd VSS sense_amp
+xsense11 bl11 blb11 SE clamp sensed11 VIO vvdd VSS sense_amp
+xsense12 bl12 blb12 SE clamp sensed12 VIO vvdd VSS sense_amp
+xsense13 bl13 blb13 SE clamp sensed13 VIO vvdd VSS sense_amp
+xsense14 bl14 blb14 SE clamp sensed14 VIO vvdd VSS sense_amp
+xsense15 bl15 blb15 SE clamp sensed15 VIO vvdd VSS sense_amp
 
 * OUTPUTS ON VIO
 xshift0 sensed0 clamp Q0 VIO VDD VSS level_shifter

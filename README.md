@@ -2,7 +2,7 @@
 
 The macro stores 16 words of 16 bits in 6T cells and reads and writes them at 0.45 V. Its cells are nfet_01v8 and pfet_01v8 devices drawn longer than minimum, which steepens their subthreshold slope and keeps the read noise margin wide at every corner. The array sits on the always-on supply VDD. The periphery sits on a virtual supply VVDD behind a PMOS header that is cut off in sleep, while NMOS clamps hold every wordline and Q low. Every block is a hand-written SPICE subcircuit on the open SKY130 PDK (sky130A under $PDK_ROOT), simulated in ngspice at transistor level.
 
-This is the fourth cut. The row decoder runs on VIO, so the drivers of unselected wordlines are held off by gates at 1.6 V or more, and the wordlines now hold at fs and sf, 0.45 V, 70 C. The reads at fs, 70 C still fail, because the output stage on VVDD floats there. A dual-rail output stage on VIO that cures it was built and taken out again, since it read wrong at tt and ff_hot. A word must not be read sooner than t_WR = 100 us after the CLK rise of its write, because the cell's pull-up finishes the write slowly at the cold corners. The move of the decoder to VIO also brought a regression that is not understood yet: the pattern reads one word inverted at ss_cold. The access, wake and power rows are still open, and every unmet row and open fault is listed in signoff/pending.
+This is the fourth cut. The row decoder runs on VIO, so the drivers of unselected wordlines are held off by gates at 1.6 V or more, and the sense amplifier's decision sits on two precharged nodes on VIO that hold the Q driver off beyond its rail. Together they make the macro read right at fs and sf, 0.45 V, 70 C, which the five corners miss. A word must not be read sooner than t_WR = 100 us after the CLK rise of its write, because the cell's pull-up finishes the write slowly at the cold corners. The benches of the whole macro integrate with Gear's method, since the trapezoidal rule once flipped an address latch in one long step. The access, wake and power rows are still open, and every unmet row and open fault is listed in signoff/pending.
 
 ## Block diagram
 
@@ -15,7 +15,7 @@ This is the fourth cut. The row decoder runs on VIO, so the drivers of unselecte
                   wl_clamp (CLAMP) ──────────┘            │ BL/BLB[15:0]
   CLK ─► precharge x16 on VDD ───────────────────────────┤
   D[15:0], WE, CLK ─► write_driver x16 (D latch, CLK and WE footer) ┤
-                    SE ─► sense_amp x16 ─────────────────┴─► level_shifter x16 ─► Q[15:0] (VIO level, 0 in sleep)
+                    SE ─► sense_amp x16 (decision on VIO)┴─► level_shifter x16 ─► Q[15:0] (VIO level, 0 in sleep)
 ```
 
 ## Ports
@@ -24,7 +24,7 @@ This is the fourth cut. The row decoder runs on VIO, so the drivers of unselecte
 |---|---|---|---|
 | VDD | supply | 0.45 to 0.55 V | array, precharge, header, always-on gates, clamps |
 | VSS | ground | | |
-| VIO | supply | 1.6 to 1.95 V | the row decoder's latches, predecode and row gates, and the output level shifters |
+| VIO | supply | 1.6 to 1.95 V | the row decoder's latches, predecode and row gates, the sense amplifiers' decision nodes and the output level shifters |
 | SLEEP | input | VIO | 1 cuts the header off and turns the clamps on |
 | CLK | input | VIO | high is the access phase (70% of the cycle), low is precharge |
 | WE | input | VIO | 1 writes D in the access phase |
@@ -37,7 +37,7 @@ VIO is the 1.6 to 1.95 V logic supply of the system that drives the macro, where
 
 ## Results
 
-All figures are schematic, since the array is not drawn yet. The table below comes from the whole `signoff run` that `.ci/run` made on a clean clone of commit 66d1f09 with an empty HOME, on this 8-core machine, which ended SIGNOFF OPEN, and is the third cut's. The fourth cut's whole run is not recorded here yet, and its known misses are in signoff/pending. The worst corner of each row is named.
+All figures are schematic, since the array is not drawn yet. The table below comes from the whole `signoff run` that `.ci/run` made on a clean clone of commit 66d1f09 with an empty HOME, on this 8-core machine, which ended SIGNOFF OPEN, and is the third cut's. The fourth cut's whole run is not recorded here yet. Its single-bench runs (design notes, Sense decision on VIO) read the pattern with no bit wrong at tt, ss_cold, sf_cold and fs_cold and at fs and sf, 0.45 V, 70 C, and the retention bench with none wrong at the five corners, and its known misses are in signoff/pending. The worst corner of each row is named.
 
 | Row (specification limit) | Figure | Corner | Status |
 |---|---|---|---|

@@ -374,6 +374,8 @@ No block stopped working at a crossing, and every figure lies within a few perce
 
 The pattern line of `make crossings`, run on commit a051ff7 (the circuits of the third cut) with VIO at 1.6 V, read 696 of 1024 bits wrong at fs, 70 C, with the largest unselected wordline at 412 mV, a split of 414 mV at SE and a droop of 14.1%. At sf, 70 C it read none wrong, with 4.6 mV of unselected wordline, 364 mV of split and 17.4% droop. These repeat the review's figures (R27) on the project's own bench. The fs, 70 C failure stays until the decoder on VIO is built (design notes, Unselected wordlines at fs, 70 C).
 
+On the fourth cut's last commit (decoder on VIO, sense decision on VIO), `signoff sim bench/crossings.toml pattern --corner fs_hot_vio_low` read none of 1024 bits wrong at fs, 70 C, with 7.2 mV of unselected wordline, 184 mV of split at SE and 10.4% droop. At sf, 70 C (`--corner sf_hot_vio_low --at vdd=0.45`) it read none wrong, with 2.4 mV, 358 mV and 10.3%.
+
 ## A larger reservoir did not lift the wordline
 
 - Failed: the selected wordline sits at 92.4% of VDD at sf_cold and 95.8% at ff_hot during development (access bench, whole run of commit 491f647), against 98%.
@@ -392,7 +394,7 @@ The pattern line of `make crossings`, run on commit a051ff7 (the circuits of the
 
 - Failed: with the decoder on VIO the access bench at fs, 0.45 V, 70 C (`signoff sim bench/crossings.toml access --corner fs_hot_vio_low`) wrote and developed both splits, but Q never moved. An operating point of the same deck showed the sense amplifier's output node at 0.43 V with no read yet, and the level shifter's clamp latch set.
 - Cause: the output stage of the third cut is lvt CMOS on VVDD. The driver PMOS of the sense output (4 um at L 0.35, gate at VVDD) leaks about 0.9 uA at fs, 70 C, while the keeper that holds the output low is two lvt NMOS of 4 um in series with 0.45 V on their gates, about 0.2 uA. No width ratio of the two helps much, because an lvt PMOS that is off at fs, 70 C leaks about twice what it carries when on at sf_cold.
-- Fix, tried and taken out again: the dual-rail stage of the plan (architecture, the level_shifter row). The arbiter's two outputs now pull down two nodes on VIO that are precharged while SE is low, each through an lvt NMOS of 4/0.75 and a footer on SE, into a VIO latch that SLEEP clears. The sense amplifier loses its set and reset drivers, its Q keeper and its clamp (13 devices), and the shifter goes from 26 devices to 20. The sense bench gave SE to Q of 41 ns at tt and 79 ns at fs_cold, with the shifter drawing under 0.1 nA from VIO in either state at those corners. It failed at tt and ff_hot in the macro (Output stage loses reads at ff_hot), so the macro keeps the third cut's stage, and at fs, 70 C its reads still fail.
+- Fix, tried and taken out again: the dual-rail stage of the plan (architecture, the level_shifter row). The arbiter's two outputs now pull down two nodes on VIO that are precharged while SE is low, each through an lvt NMOS of 4/0.75 and a footer on SE, into a VIO latch that SLEEP clears. The sense amplifier loses its set and reset drivers, its Q keeper and its clamp (13 devices), and the shifter goes from 26 devices to 20. The sense bench gave SE to Q of 41 ns at tt and 79 ns at fs_cold, with the shifter drawing under 0.1 nA from VIO in either state at those corners. It failed at tt and ff_hot in the macro (Output stage loses reads at ff_hot). The fix that stands is the sense decision on VIO, below.
 
 ## Arbiter lock-out at fs, 70 C
 
@@ -407,7 +409,26 @@ The pattern line of `make crossings`, run on commit a051ff7 (the circuits of the
 - First attempt, failed: a pfet_01v8 from each dynamic node to VIO, gated by the other node, so that the node that falls first pulls the other back. The sense bench read right at the five corners with 0.12 nA from VIO at ff_hot, but `make random` on it read 32 of 832 bits wrong at tt, in five reads that each kept Q's old value on every bit that should have changed. We take it that a dip of either node from the early rise turned on the other's restoring PMOS, which with VIO on its gate holds a node against an evaluating NMOS with 0.45 V on its gate at every corner.
 - Second attempt, failed: the restoring PMOS driven through two inverters from the other node, the first with a weak PMOS (0.42/2) and a strong NMOS (2/0.25), whose switching point is 0.52 to 0.61 V at the five corners, so that only a node below about a third of VIO restores the other. The sense bench read right at the five corners with SE to Q of 7.9 ns at ff_hot, 56 ns at tt and 212 ns at sf_cold, but `make random` on it read 19 bits wrong at tt and 12 at ff_hot, and none at the other five conditions. Why the reads fail at tt with this restore is not yet understood, and no waveform of a failing read was examined.
 - The stage of the first random run then failed the pattern in the whole run of `.ci/run` on a clean clone of commit f43d38f: 7 bits wrong at tt (and 7 at 0.40 V) and 26 at ff_hot, with none at ss_cold, sf_cold and fs_cold, before the run was stopped.
-- State: the dual-rail stage was taken out, and the macro keeps the third cut's output stage, which reads the pattern right at the five corners but not at fs, 70 C. The cure belongs in the arbiter, whose two outputs must not both rise at any corner (the losing output also rises at fs, 70 C, see Arbiter lock-out at fs, 70 C), and it is listed in signoff/pending (output_stage_fs_hot).
+- State: the dual-rail stage was taken out. Its VIO latch is what failed, so the next cut kept the cross-gated VIO nodes and let set_n drive the Q driver PMOS on VVDD directly, whose threshold ignores a partial fall (Sense decision on VIO).
+
+## Sense decision on VIO
+
+- Built: the plan change of the same name. The arbiter's outputs pull down set_n and reset_n, two nodes on VIO that are precharged while SAE is low and cross-gated, and set_n drives the gate of the Q driver PMOS on VVDD. That PMOS now sits more than 1 V past cut-off in every idle phase and in every read of a 0, which ends the float of the sense output at fs, 70 C. The keeper, the clamp and the level shifter are the third cut's. After the review (finding S2) the Q pull-down has two nfet_01v8 in series, gated by set_n and by SAE, so a losing output that is still up when SAE falls can't pull a 1 down.
+- Measured: the sense bench without mismatch samples (`signoff sim ... sense --samples 0 -j 1` at each condition, VIO 1.6 V at fs and sf, 70 C) on this cut and on the third cut's stage.
+
+| Condition | SE to Q, this cut | SE to Q, third cut's stage | Offset found by bisection, this cut | Errors, this cut / third cut's stage |
+|---|---|---|---|---|
+| tt | 88.9 ns | 65.5 ns | 0.3 mV | 0 / 0 |
+| ff_hot | 11.9 ns | | 0.3 mV | 0 / |
+| fs_cold | 218.7 ns | 235.3 ns | 0.3 mV | 0 / 0 |
+| sf_cold | 333.6 ns | 226.2 ns | 5.3 mV | 0 / 0 |
+| ss_cold | 315.9 ns | 231.5 ns | 0.9 mV | 0 / 0 |
+| fs, 70 C | 65.4 ns | 23.3 ns | 2.2 mV | 0 / 1 |
+| sf, 70 C | 56.9 ns | | 0.3 mV | 0 / |
+
+- The bisection judges Q 595 ns after SE, so its offset at sf_cold, where SE to Q is 334 ns at the full 20 mV, partly measures speed at the smaller splits. The third cut's stage reads wrong at fs, 70 C (offset -19.7 mV). The arbiter's outputs now carry 7 um of L 0.75 gate in place of 4 um of mixed gate, which is why SE to Q grew at tt, sf_cold and ss_cold. Each amplifier's SAE pin now loads SE with 19.5 to 21.4 fF (12.5 to 13.5 fF before), and the sense bench's stand-in for the other 15 amplifiers grew to 320 fF to match.
+- In the macro: `signoff sim ... pattern --samples 0 -j 1` on this cut read none of 1024 bits wrong at tt, ss_cold, sf_cold, fs_cold, fs, 70 C and sf, 70 C (ff_hot was not run alone), and `make random`'s deck read none of 832 wrong at tt, ff_hot and fs, 70 C (Random mix). The retention bench read none of 256 wrong at the five corners. Each pattern run took 38 to 51 minutes of wall time with two to nine runs at once, against 25 to 30 minutes for the whole run of commit d05a6c7, which is mostly Gear's method (Pattern at ss_cold after the decoder moved to VIO).
+- In a scratch copy of the sense bench at fs, 70 C the losing output rises to 0.41 V within the window in a read of 1, while reset_n falls only to 1.31 V before set_n cuts it, and both outputs sit at 32.5 mV between reads.
 
 ## Restore after a write
 
@@ -448,24 +469,32 @@ A pull-up that restores the node within a period at sf_cold overpowers the pass 
 - Failed: the whole run of `.ci/run` on a clean clone of commit d05a6c7 (the decoder on VIO with the third cut's output stage) read the pattern with 32 of 1024 bits wrong at ss_cold and none at the other four corners. Both wrong reads are of word 2 (cycles 18 and 50, one in each checkerboard phase), with all 16 bits inverted and the bitlines split the wrong way at SE. The stretch row at tt and 0.40 V read 8 bits wrong in one read (cycle 125). The third cut read none wrong at either.
 - Measured so far: a scratch run of the first 11 us of the same deck at ss_cold shows word 2's cell 0 holding its written 1 at 10 us, and row 2's wordline up only in its own write cycle.
 - The same run read 16 of 256 bits wrong in the retention bench at ss_cold, and the largest unselected wordline over the pattern at fs_cold was 62.1 mV (30.4 mV in the third cut). It ended SIGNOFF FAIL on these three rows and on the pending row wl_fall, which is now met at every corner and was taken off the list. It took 19612 s of user time and 138 s of system time (329 CPU minutes) and 60 minutes on 8 cores with -j 6, both configurations included.
-- Cause: not found yet. Word 2 either loses its data between 10 us and its read at 38 us, or the read at cycle 18 selects another row. The next step is the same scratch run on to 40 us with every wordline saved.
-- Fix: none yet. Both rows are listed in signoff/pending as regressions of this cut.
+- Cause: the simulator, not the circuit. A scratch run of the same deck to 40 us, run as signoff runs it (with its start-up file, which sets `ngbehavior=hsa`), shows that at the CLK rise of cycle 18 the A0 latch flipped from 0 to 1 in one step of 2.9 ns, so row 3 was read in place of row 2. Word 2's cell held its 1 throughout. In that step OPEN fell from 1.60 to 0.39 V and OPEN_N rose to 1.49 V, and no device of the latch could pull its QN node low (D and Q were both low). Under the trapezoidal rule the latch's nodes rang by about 30 mV from step to step through the whole precharge phase, and that history carried the Newton step into the latch's other state. Our earlier scratch runs without the start-up file took other steps and read word 2 right, which is why the first look found nothing.
+- Fix: the benches that run the macro integrate with Gear's method (bench/macro.spice). The same 38.3 us run with `method=gear` selects row 2, with no ringing on the latch (44 nV against 66 mV peak to peak), in 2608 time points against 1896, and took 6.1 minutes of wall time against 4.6 for the trapezoidal run beside it. A run with `trtol=1` also selected row 2, in 3695 points. A run with `xmu=0.4` raised no wordline at all in cycle 18, so that setting was dropped.
+- Cost: Gear's method takes about a third more CPU time in these decks, which the CPU table of the whole run records.
+
+## Row 15 rose at CLK fall at fs_cold
+
+- Failed: in the same whole run the largest unselected wordline over the pattern at fs_cold was 62.1 mV (30.4 mV in the third cut).
+- Cause: a scratch run of that deck with every wordline saved puts the peak at 49.41 us, the CLK fall that ends the read of word 7, with the next read of word 8. While WL7 fell, WL15 rose to 103 mV. On the way from address 7 (0111) to 8 (1000) the predecode passes through 15 (1111) if A3 changes before the other three bits, and row 7's low predecode line is also row 15's. The latches opened 3.6 ns after CLK crossed half of VIO at fs_cold (2.5 to 4.4 ns over the corners, for a 3 ns CLK edge), while the row gates' CLK NMOS (nfet_01v8, slow at fs) still conducted.
+- Fix: the four inverters that delay OPEN are drawn at L 2 in place of L 1. The latches now open 6.3 ns (ff_hot) to 12.9 ns (ss_cold) after CLK falls, from the same deck, and the address still settles within the 600 ns precharge phase.
 
 ## Random mix
 
-`make random` runs tests/cases/random_sources.spice, written by bench/vectors.py with seed 1616: 110 cycles of 2 us, every word written first, then 52 reads and 58 writes at random. Every read follows an access with other data, 9 reads come exactly t_WR (50 cycles) after their word's write, one follows the inverse word, and 19 writes flip every bit of their word. No read comes sooner than t_WR after its word's write. `make random` has not been run on the last commit of this cut, whose output stage is the third cut's. The deck judges Q late in each precharge phase, as the pattern does, and SE comes 600 ns after CLK at every corner.
+`make random` runs tests/cases/random_sources.spice, written by bench/vectors.py with seed 1616: 110 cycles of 2 us, every word written first, then 52 reads and 58 writes at random. Every read follows an access with other data, 9 reads come exactly t_WR (50 cycles) after their word's write, one follows the inverse word, and 19 writes flip every bit of their word. No read comes sooner than t_WR after its word's write. The deck judges Q late in each precharge phase, as the pattern does, and SE comes 600 ns after CLK at every corner.
 
-| Condition, 0.45 V | Bits wrong (of 832) | Smallest split at SE |
-|---|---|---|
-| tt | 0 | 244 mV |
-| ss_cold | 0 | 66.3 mV |
-| ff_hot | 5 | 334 mV |
-| sf_cold | 0 | 186 mV |
-| fs_cold | 0 | 36.2 mV |
-| fs, 70 C, VIO 1.6 V | 0 | 192 mV |
-| sf, 70 C, VIO 1.6 V | 0 | 367 mV |
+| Condition, 0.45 V | Bits wrong (of 832), dual-rail stage | Smallest split at SE | Bits wrong, sense decision on VIO | Smallest split at SE |
+|---|---|---|---|---|
+| tt | 0 | 244 mV | 0 | 220 mV |
+| ss_cold | 0 | 66.3 mV | not run | |
+| ff_hot | 5 | 334 mV | 0 | 400 mV |
+| sf_cold | 0 | 186 mV | not run | |
+| fs_cold | 0 | 36.2 mV | not run | |
+| fs, 70 C, VIO 1.6 V | 0 | 192 mV | 0 | 184 mV |
+| sf, 70 C, VIO 1.6 V | 0 | 367 mV | not run | |
 
-These are from the first `make random` (`signoff sim bench/random.toml random` at the seven conditions, -j 6) on the netlist with the dual-rail output stage, which is not the netlist of this cut's last commit, which took 8364 s of user time and 41 s of system time (140 CPU minutes) and 37 minutes. The misses at ff_hot are analysed in "Output stage loses reads at ff_hot". The two later runs, on the two restoring structures described there, read 32 and 19 bits wrong at tt, 0 and 12 at ff_hot, and none at the other five conditions.
+The last two columns come from `signoff sim bench/random.toml random --corner X --samples 0 -j 1` at three conditions, on the netlist of this cut's last commit (sense decision on VIO, latch enable at L 2, Gear's method), seven runs at once with four pattern runs, each about 45 minutes of wall time. The other four conditions were not run on it before the whole run of `.ci/run`, since the machine's memory holds about seven macro runs at once. The first three columns are from the first `make random` (`signoff sim bench/random.toml random` at the seven conditions, -j 6) on the netlist with the dual-rail output stage, which is not the netlist of this cut's last commit, which took 8364 s of user time and 41 s of system time (140 CPU minutes) and 37 minutes. The misses at ff_hot are analysed in "Output stage loses reads at ff_hot". The two later runs, on the two restoring structures described there, read 32 and 19 bits wrong at tt, 0 and 12 at ff_hot, and none at the other five conditions.
+
 
 ## CPU time of each bench
 

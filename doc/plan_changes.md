@@ -138,3 +138,19 @@ The review of this change (doc/design_review.rst, F1 to F4) found the wordline h
 - The latches open behind a four-inverter copy of CLK (L 1 devices), through a NOR of CLK and that copy, and close at CLK rise.
 - The output stage of the sense amplifier failed at fs, 70 C once the wordlines held, so the dual-rail stage of the plan was built in the same cut (design notes, Sense output floated up at fs, 70 C). It was taken out again, because the arbiter's two outputs both rise early and the stage then read the pattern wrong at tt and ff_hot (design notes, Output stage loses reads at ff_hot). It comes back once the arbiter is fixed.
 - t_WR is 100 us (design notes, Restore after a write). The access bench reads each of its two words exactly t_WR after its write, with CLK low in between.
+
+## Sense decision on VIO
+
+The third cut's sense output stage is lvt CMOS on VVDD. At fs, 0.45 V, 70 C its output node floats up with no read (an off 4 um lvt PMOS leaks about 0.9 uA against 0.2 uA in the keeper), and the arbiter's losing output rises too, since an off lvt PMOS of the lock-out leaks more than the lock-out NMOS sinks (design notes, Sense output floated up at fs, 70 C, and Arbiter lock-out at fs, 70 C). The dual-rail stage of the plan cured fs, 70 C but read wrong at tt and ff_hot, because its VIO output latch saw both dynamic nodes fall part of the way (design notes, Output stage loses reads at ff_hot).
+
+The change keeps the gate-beyond-its-rail cure and drops the VIO latch:
+- The arbiter's two outputs pull down two nodes on VIO, set_n and reset_n, precharged by a pfet_01v8 while SAE is low, each through an lvt NMOS gated by its output, an nfet_01v8 gated by the other node, and a footer on SAE. The node that falls first cuts the other's path with a gate at VIO.
+- set_n is the gate of the Q driver PMOS on VVDD. With set_n at VIO (every idle phase, and every read of a 0) that PMOS sits more than 1 V past cut-off, and it turns on only once set_n has fallen below about VVDD less its threshold, so a partial fall of set_n from an early rise of the losing output does nothing.
+- The Q pull-down stays an lvt NMOS gated by the BLB-side output, and the keeper, the clamp and the level shifter stay as in the third cut. If the losing output rises late at fs, 70 C after a read of a 1, that NMOS (3 um at L 0.75) loses to the on driver PMOS. After a read of a 0, reset_n has cut the set path, so a late rise of the BL-side output can't turn the driver PMOS on.
+- A dummy NMOS gives the BL-side output the gate load of the Q pull-down, so the two outputs stay matched.
+
+Cost: each read charges one node of about 20 fF a column to VIO (about 0.06 pJ a column at 1.8 V, 0.5 uW for 16 columns at 1 MHz of reads), and the arbiter's outputs carry 7 um of L 0.75 gate in place of 4 um of mixed gate, which slows SE to Q at sf_cold.
+
+### After the review
+
+The review of this change (doc/design_review.rst, S1 to S4) found the hold of both nodes, the partial falls and the sleep current sound. It showed that a losing output at VVDD pulls a 1 down once SAE falls and set_n is refilled, so the Q pull-down now has two nfet_01v8 in series, gated by set_n and by SAE. The slow fall of set_n for a read of 1 (S1) and the VIO energy per read (S3) are weighed with the access and power rows, which are unmet already.
