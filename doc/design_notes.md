@@ -427,7 +427,7 @@ On the fourth cut's last commit (decoder on VIO, sense decision on VIO), `signof
 | sf, 70 C | 56.9 ns | | 0.3 mV | 0 / |
 
 - The bisection judges Q 595 ns after SE, so its offset at sf_cold, where SE to Q is 334 ns at the full 20 mV, partly measures speed at the smaller splits. The third cut's stage reads wrong at fs, 70 C (offset -19.7 mV). The arbiter's outputs now carry 7 um of L 0.75 gate in place of 4 um of mixed gate, which is why SE to Q grew at tt, sf_cold and ss_cold. Each amplifier's SAE pin now loads SE with 19.5 to 21.4 fF (12.5 to 13.5 fF before), and the sense bench's stand-in for the other 15 amplifiers grew to 320 fF to match.
-- In the macro: `signoff sim ... pattern --samples 0 -j 1` on this cut read none of 1024 bits wrong at tt, ss_cold, sf_cold, fs_cold, fs, 70 C and sf, 70 C (ff_hot was not run alone), and `make random`'s deck read none of 832 wrong at tt, ff_hot and fs, 70 C (Random mix). The retention bench read none of 256 wrong at the five corners. Each pattern run took 38 to 51 minutes of wall time with two to nine runs at once, against 25 to 30 minutes for the whole run of commit d05a6c7, which is mostly Gear's method (Pattern at ss_cold after the decoder moved to VIO).
+- In the macro: `signoff sim ... pattern --samples 0 -j 1` on this cut read none of 1024 bits wrong at tt, ss_cold, sf_cold, fs_cold, fs, 70 C and sf, 70 C (ff_hot was not run alone). The pattern runs inside the unfinished whole run of `.ci/run` on a clean clone of commit bcdf18c read none wrong at the five corners and at tt, 0.40 V, with unselected wordlines of 0.3 to 7.1 mV and splits at SE of 17.0 mV (ss_cold) to 325 mV (ff_hot), and `make random`'s deck read none of 832 wrong at tt, ff_hot and fs, 70 C (Random mix). The retention bench read none of 256 wrong at the five corners. Each pattern run took 38 to 51 minutes of wall time with two to nine runs at once, against 25 to 30 minutes for the whole run of commit d05a6c7, which is mostly Gear's method (Pattern at ss_cold after the decoder moved to VIO).
 - In a scratch copy of the sense bench at fs, 70 C the losing output rises to 0.41 V within the window in a read of 1, while reset_n falls only to 1.31 V before set_n cuts it, and both outputs sit at 32.5 mV between reads.
 
 ## Restore after a write
@@ -486,14 +486,14 @@ A pull-up that restores the node within a period at sf_cold overpowers the pass 
 | Condition, 0.45 V | Bits wrong (of 832), dual-rail stage | Smallest split at SE | Bits wrong, sense decision on VIO | Smallest split at SE |
 |---|---|---|---|---|
 | tt | 0 | 244 mV | 0 | 220 mV |
-| ss_cold | 0 | 66.3 mV | not run | |
+| ss_cold | 0 | 66.3 mV | 0 | 70.8 mV |
 | ff_hot | 5 | 334 mV | 0 | 400 mV |
 | sf_cold | 0 | 186 mV | not run | |
 | fs_cold | 0 | 36.2 mV | not run | |
 | fs, 70 C, VIO 1.6 V | 0 | 192 mV | 0 | 184 mV |
 | sf, 70 C, VIO 1.6 V | 0 | 367 mV | not run | |
 
-The last two columns come from `signoff sim bench/random.toml random --corner X --samples 0 -j 1` at three conditions, on the netlist of this cut's last commit (sense decision on VIO, latch enable at L 2, Gear's method), seven runs at once with four pattern runs, each about 45 minutes of wall time. The other four conditions were not run on it before the whole run of `.ci/run`, since the machine's memory holds about seven macro runs at once. The first three columns are from the first `make random` (`signoff sim bench/random.toml random` at the seven conditions, -j 6) on the netlist with the dual-rail output stage, which is not the netlist of this cut's last commit, which took 8364 s of user time and 41 s of system time (140 CPU minutes) and 37 minutes. The misses at ff_hot are analysed in "Output stage loses reads at ff_hot". The two later runs, on the two restoring structures described there, read 32 and 19 bits wrong at tt, 0 and 12 at ff_hot, and none at the other five conditions.
+The last two columns come from `signoff sim bench/random.toml random --corner X --samples 0 -j 1` at four conditions (ss_cold run later, beside the whole run of `.ci/run`), on the netlist of commit bcdf18c (sense decision on VIO, latch enable at L 2, Gear's method), seven runs at once with four pattern runs, each about 45 minutes of wall time. The other three conditions were not run on it, since the machine's memory holds about seven macro runs at once. The first three columns are from the first `make random` (`signoff sim bench/random.toml random` at the seven conditions, -j 6) on the netlist with the dual-rail output stage, which is not the netlist of this cut's last commit, which took 8364 s of user time and 41 s of system time (140 CPU minutes) and 37 minutes. The misses at ff_hot are analysed in "Output stage loses reads at ff_hot". The two later runs, on the two restoring structures described there, read 32 and 19 bits wrong at tt, 0 and 12 at ff_hot, and none at the other five conditions.
 
 
 ## CPU time of each bench
