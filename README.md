@@ -1,8 +1,8 @@
 # sram16x16: a 16-word by 16-bit near-threshold SRAM macro on SKY130
 
-The macro stores 16 words of 16 bits in 6T cells and reads and writes them at 0.45 V. Its cells are nfet_01v8 and pfet_01v8 devices drawn longer than minimum, which steepens their subthreshold slope and keeps the read noise margin wide at every corner. The array sits on the always-on supply VDD. The periphery sits on a virtual supply VVDD behind a PMOS header that is cut off in sleep, while NMOS clamps hold every wordline and Q low. Every block is a hand-written SPICE subcircuit on the open SKY130 PDK (sky130A under $PDK_ROOT), simulated in ngspice at transistor level.
+The macro stores 16 words of 16 bits in 6T cells and reads and writes them at 0.45 V. Its cells are nfet_01v8 and pfet_01v8 devices drawn longer than minimum, which steepens their subthreshold slope and keeps the read noise margin wide at every corner. The array sits on the always-on supply VDD. The periphery sits on a virtual supply VVDD behind a PMOS header that is cut off in sleep. NMOS clamps hold every wordline and Q low in sleep once CLAMP has risen, which is slow at sf_cold and ss_cold. Until then the decoder's drivers on VIO hold the wordlines, and Q keeps its last value. Every block is a hand-written SPICE subcircuit on the open SKY130 PDK (sky130A under $PDK_ROOT), simulated in ngspice at transistor level.
 
-This is the fourth cut. The row decoder runs on VIO, so the drivers of unselected wordlines are held off by gates at 1.6 V or more, and the sense amplifier's decision sits on two precharged nodes on VIO that hold the Q driver off beyond its rail. Together they make the macro read right at fs and sf, 0.45 V, 70 C, which the five corners miss. A word must not be read sooner than t_WR = 100 us after the CLK rise of its write, because the cell's pull-up finishes the write slowly at the cold corners. The benches of the whole macro integrate with Gear's method, since the trapezoidal rule once flipped an address latch in one long step. The access, wake and power rows are still open, and every unmet row and open fault is listed in signoff/pending.
+This is the fourth cut. The row decoder runs on VIO, so the drivers of unselected wordlines are held off by gates at 1.6 V or more, and the sense amplifier's decision sits on two precharged nodes on VIO that hold the Q driver off beyond its rail. Together they make the macro read right at fs and sf, 0.45 V, 70 C, which the five corners miss. A word must not be read sooner than t_WR = 100 us after the CLK rise of its write, because the cell's pull-up finishes the write slowly at the cold corners. The benches of the whole macro integrate with Gear's method and KLU. Even so, a closed address latch can flip in one step of a long-step run, with no device able to move it. A flip of a latch whose input and output are both steady is the simulator's, and a smaller step limit removes it. The access, wake and power rows are still open, and every unmet row and open fault is listed in signoff/pending.
 
 ## Block diagram
 
@@ -15,7 +15,7 @@ This is the fourth cut. The row decoder runs on VIO, so the drivers of unselecte
                   wl_clamp (CLAMP) ──────────┘            │ BL/BLB[15:0]
   CLK ─► precharge x16 on VDD ───────────────────────────┤
   D[15:0], WE, CLK ─► write_driver x16 (D latch, CLK and WE footer) ┤
-                    SE ─► sense_amp x16 (decision on VIO)┴─► level_shifter x16 ─► Q[15:0] (VIO level, 0 in sleep)
+                    SE ─► sense_amp x16 (decision on VIO)┴─► level_shifter x16 ─► Q[15:0] (VIO level)
 ```
 
 ## Ports
@@ -26,12 +26,14 @@ This is the fourth cut. The row decoder runs on VIO, so the drivers of unselecte
 | VSS | ground | | |
 | VIO | supply | 1.6 to 1.95 V | the row decoder's latches, predecode and row gates, the sense amplifiers' decision nodes and the output level shifters |
 | SLEEP | input | VIO | 1 cuts the header off and turns the clamps on |
-| CLK | input | VIO | high is the access phase (70% of the cycle), low is precharge |
+| CLK | input | VIO | high is the access phase, 1.4 us of a 2 us cycle at 0.45 V; low is precharge |
 | WE | input | VIO | 1 writes D in the access phase |
-| SE | input | VIO | sense enable, raised on reads only from the sense time until just before CLK falls |
+| SE | input | VIO | sense enable, raised on reads only, 600 ns after CLK rise at 0.45 V (800 ns at 0.40 V), until 20 ns before CLK falls |
 | A[3:0] | input | VIO | word address, latched at CLK rise |
 | D[15:0] | input | VIO | write data, latched at CLK rise |
-| Q[15:0] | output | VIO | read data, held from one sense to the next, 0 in sleep and during wake-up |
+| Q[15:0] | output | VIO | read data, held from one sense to the next; cleared in sleep once CLAMP has risen, but at sf_cold and ss_cold Q keeps its last value through a short sleep, so the system must not rely on Q in sleep; 0 during wake-up |
+
+A shorter cycle, such as 1 MHz, is not covered at 0.45 V.
 
 VIO is the 1.6 to 1.95 V logic supply of the system that drives the macro, where the PDK's standard cells work. Every input ends on transistor gates, and each Q is lifted from VVDD to VIO by a level shifter with no static current. A and D may change at CLK fall, and WE only once CLK has fallen below VIO/2, because WE is not latched. Sleep is entered and left with CLK low, and SE and WE must be low from before SLEEP rises until the first access after wake-up. VIO must stay up through sleep, because the header is held off by SLEEP at the VIO level. Sensing must complete before CLK falls, since the precharge turns on at that edge. A word must not be read sooner than t_WR = 100 us after the CLK rise of its write, at any corner, and reads of other words may come in between.
 
@@ -67,7 +69,7 @@ All figures are schematic, since the array is not drawn yet. The table below com
 | sense_read (project): 0 errors at the 20 mV split | 0 | every corner | met |
 | sense_read_mismatch (project): 0 errors, fs_cold | 0 in 10 samples | fs_cold | met |
 | sleep_entry_ones (project): every Q high before sleep | 16 bits | ff_hot | met |
-| q_in_sleep (project): at most 100 mV | 1.8 mV | ff_hot | met |
+| q_in_sleep (project): at most 100 mV | 1.8 mV | ff_hot | met at ff_hot, where the row runs; Q fails to clear at sf_cold and ss_cold, where it stays high through a short sleep |
 
 The written_high and written_low rows come from `signoff sim signoff/sram16x16.toml access` at the five corners on commit 4fa60ed, which gave the same access, write and wordline figures as the whole run. At fs_cold that run has no value for any access row, so its written levels are read from its log.
 
