@@ -1,6 +1,6 @@
 # sram16x16: a 16-word by 16-bit near-threshold SRAM macro on SKY130
 
-The macro stores 16 words of 16 bits in 6T cells and reads and writes them at 0.45 V. Its cells are nfet_01v8 and pfet_01v8 devices drawn longer than minimum, which steepens their subthreshold slope and keeps the read noise margin wide at every corner. The array sits on the always-on supply VDD. The periphery sits on a virtual supply VVDD behind a PMOS header that is cut off in sleep. NMOS clamps hold every wordline and Q low in sleep once CLAMP has risen, which is slow at sf_cold and ss_cold. Until then the decoder's drivers on VIO hold the wordlines, and Q keeps its last value. Every block is a hand-written SPICE subcircuit on the open SKY130 PDK (sky130A under $PDK_ROOT), simulated in ngspice at transistor level.
+The macro stores 16 words of 16 bits in 6T cells and reads and writes them at 0.45 V. Its cells are nfet_01v8 and pfet_01v8 devices drawn longer than minimum, which steepens their subthreshold slope and keeps the read noise margin wide at every corner. The array sits on the always-on supply VDD. The periphery sits on a virtual supply VVDD behind a PMOS header that is cut off in sleep. NMOS clamps hold every wordline and Q low in sleep once CLAMP has risen, which is slow at sf_cold and ss_cold. Until then the decoder's drivers, with VIO on their gates, hold the wordlines, and Q keeps its last value. Every block is a hand-written SPICE subcircuit on the open SKY130 PDK (sky130A under $PDK_ROOT), simulated in ngspice at transistor level.
 
 This is the fourth cut. The row decoder runs on VIO, so the drivers of unselected wordlines are held off by gates at 1.6 V or more, and the sense amplifier's decision sits on two precharged nodes on VIO that hold the Q driver off beyond its rail. Together they make the macro read right at fs and sf, 0.45 V, 70 C, which the five corners miss. A word must not be read sooner than t_WR = 100 us after the CLK rise of its write, because the cell's pull-up finishes the write slowly at the cold corners. The benches of the whole macro integrate with Gear's method and KLU. Even so, a closed address latch can flip in one step of a long-step run, with no device able to move it. A flip of a latch whose input and output are both steady is the simulator's, and a smaller step limit removes it. The access, wake and power rows are still open, and every unmet row and open fault is listed in signoff/pending.
 
@@ -31,7 +31,7 @@ This is the fourth cut. The row decoder runs on VIO, so the drivers of unselecte
 | SE | input | VIO | sense enable, raised on reads only, 600 ns after CLK rise at 0.45 V (800 ns at 0.40 V), until 20 ns before CLK falls |
 | A[3:0] | input | VIO | word address, latched at CLK rise |
 | D[15:0] | input | VIO | write data, latched at CLK rise |
-| Q[15:0] | output | VIO | read data, held from one sense to the next; cleared in sleep once CLAMP has risen, but at sf_cold and ss_cold Q keeps its last value through a short sleep, so the system must not rely on Q in sleep; 0 during wake-up |
+| Q[15:0] | output | VIO | read data, held from one sense to the next; cleared in sleep once CLAMP has risen and then 0 during wake-up, but at sf_cold and ss_cold Q keeps its last value through a short sleep and until the first read after wake-up, so the system must not rely on Q in sleep or wake-up |
 
 A shorter cycle, such as 1 MHz, is not covered at 0.45 V.
 

@@ -543,3 +543,15 @@ The whole run that `.ci/run` made on a clean clone of commit 66d1f09 (136 access
 The sense bench took 19.5 minutes in all (5 corners and 40 mismatch samples), the snm bench 4.3, the sleep run 7.6, the power run 2.5 and the planted fault's run 3.9. Every run took about a tenth longer than in the run of commit 491f647, the wake runs at tt, ff_hot and fs_cold too, although they made five trials in place of six, so the spread between two whole runs on this machine is as large as the cuts of this commit. Every printed figure of the access, wake, retention, sense and snm runs is the same as in that run, and the sleep run's agree within 0.01% (its D sources are now tied to one). The pattern's figures moved with its new order (the split at fs_cold 0.012 mV against 0.52 mV, the droop at sf_cold 22.2% against 23.2%), and the power with its new sequence (2.25 against 2.14 uW). The budget of 200 CPU minutes is missed by about half. Bringing it within reach needs fewer devices in the periphery, since each column carries about 100 devices of write driver, sense amplifier and level shifter beside its 96 cell devices, or fewer time points in the pattern's cycle.
 
 The whole run that `.ci/run` made on a clean clone of commit 9b76c1d (the wake search ending on the width of its bracket, with the same reads) gave the same table of figures, caught the planted fault at 32.7 uA and ended SIGNOFF OPEN. It took 19860 s of user time and 136 s of system time (333 CPU minutes) and 60 minutes of wall time. Its pattern runs took 30 minutes each against 25 to 28 in the run before, with no change to the pattern, which again shows the spread of this machine.
+
+The whole run that `.ci/run` made on a clean clone of commit 642a158 with an empty HOME (the fourth cut: the decoder on VIO, the sense decision on VIO, the latch-enable delay at L 2, Gear's method in every macro bench and the access bench's reads at t_WR) took 39168 s of user time and 177 s of system time (656 CPU minutes) and 2 hours 1 minute of wall time, with at most 2.9 GB in one process. It ended SIGNOFF OPEN for signoff/sram16x16.toml (17 of 33 items, 6610 s) and SIGNOFF PASS for signoff/sram16x16_hot.toml (331 s), and caught the planted fault at 14453 nA. Its run times in minutes, from each run's deck to its log, with six runs at once:
+
+| Bench | tt | ss_cold | ff_hot | sf_cold | fs_cold |
+|---|---|---|---|---|---|
+| pattern, 0.45 V | 52.5 | 55.6 | 56.3 | 55.4 | 56.3 |
+| pattern, 0.40 V | 53.7 | | | | |
+| access | 25.7 | 25.5 | 27.1 | 25.9 | 25.2 |
+| wake | 11.2 | 6.3 | 3.3 | 5.8 | 8.2 |
+| retention | 15.8 | 18.0 | 11.8 | 16.6 | 21.6 |
+
+The 45 sense runs took 25.2 minutes in all, the 110 snm runs 4.6, the 35 restore runs 2.2, the sleep run 22.6, the power run 5.7 and the planted fault's run 5.3. The pattern runs are twice those of commit 66d1f09 (Gear's method), the access runs four to nine times (the reads at t_WR run the bench over some 100 us), and the retention and sleep runs 1.7 to 3 times. The pattern is half of the whole, and the access a fifth. The budget of 200 CPU minutes is missed by a factor of 3.3. This is in the pending row ci_two_cores.
